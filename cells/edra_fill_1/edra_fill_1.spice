@@ -1,0 +1,3 @@
+* edra_fill_1: rails and wells, no devices
+.subckt edra_fill_1 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,1 @@
+# rails and wells only, from the frame
