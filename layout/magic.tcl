@@ -141,8 +141,10 @@ proc edra::gate {column y {x {}}} {
         return
     }
     edra::poly_contact $x $y
-    edra::rect poly [round3 [expr {min($x, $gx) - 0.0}]] [round3 [expr {$y - 0.085}]] \
-        [round3 [expr {max($x, $gx) + 0.0}]] [round3 [expr {$y + 0.085}]]
+    if {abs($x - $gx) > 0.001} {
+        edra::rect poly [round3 [expr {min($x, $gx)}]] [round3 [expr {$y - 0.085}]] \
+            [round3 [expr {max($x, $gx)}]] [round3 [expr {$y + 0.085}]]
+    }
 }
 
 proc edra::poly_contact {x y} {
@@ -171,28 +173,33 @@ proc edra::li_h {y x1 x2} {
         [round3 [expr {max($x1, $x2)}]] [round3 [expr {$y + 0.085}]]
 }
 
-# mcon with its met1 landing, which reaches 0.06 um past the cut along the wire
-proc edra::mcon {x y {direction horizontal}} {
+# mcon with its met1 landing: 0.03 um round the cut and 0.06 um at both ends along
+# the given axis
+proc edra::mcon {x y {along x}} {
     edra::rect viali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
         [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]]
-    if {$direction eq "horizontal"} {
-        edra::rect metal1 [round3 [expr {$x - 0.145}]] [round3 [expr {$y - 0.085}]] \
-            [round3 [expr {$x + 0.145}]] [round3 [expr {$y + 0.085}]]
+    if {$along eq "x"} {
+        set hx 0.145 ; set hy 0.115
+    } elseif {$along eq "y"} {
+        set hx 0.115 ; set hy 0.145
     } else {
-        edra::rect metal1 [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.145}]] \
-            [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.145}]]
+        error "mcon landing axis must be x or y, not $along"
     }
+    edra::rect metal1 [round3 [expr {$x - $hx}]] [round3 [expr {$y - $hy}]] \
+        [round3 [expr {$x + $hx}]] [round3 [expr {$y + $hy}]]
 }
 
-# horizontal met1 on a met1 track, 0.17 wide, with an mcon at each listed x
-proc edra::m1_h {y x1 x2 args} {
+# horizontal met1 on a met1 track, 0.17 wide, between two x
+proc edra::m1_h {y x1 x2} {
     variable frame
     edra::geom::met1_track $frame $y
-    edra::rect metal1 [round3 [expr {min($x1, $x2) - 0.145}]] [round3 [expr {$y - 0.085}]] \
-        [round3 [expr {max($x1, $x2) + 0.145}]] [round3 [expr {$y + 0.085}]]
-    foreach x $args {
-        edra::mcon $x $y
-    }
+    edra::rect metal1 [round3 [expr {min($x1, $x2)}]] [round3 [expr {$y - 0.085}]] \
+        [round3 [expr {max($x1, $x2)}]] [round3 [expr {$y + 0.085}]]
+}
+
+proc edra::m1_v {x y1 y2} {
+    edra::rect metal1 [round3 [expr {$x - 0.085}]] [round3 [expr {min($y1, $y2)}]] \
+        [round3 [expr {$x + 0.085}]] [round3 [expr {max($y1, $y2)}]]
 }
 
 # li1 from a diffusion contact of a device down or up to its rail

@@ -1,0 +1,126 @@
+=============
+Design review
+=============
+
+This is our table of the findings against the plan in the architecture, with the fix
+each one brought and the test or run that covers it. The design review of the plan had
+three readers, one working the ordinary flow, one the limits and error cases, and one
+the budgets. A second review added two cases later.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 30 26 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - A band rule at the top and bottom edges flags every cell with a device
+     - high
+     - A 1.27 um band leaves only y = 1.27 to 2.06 free in a 3.33 um row, so every drain lies in
+       a band. All three readers found it.
+     - Each layer keeps its own half-rule keep-out from every edge (diffusion 0.135, poly 0.105,
+       li1 0.085, met1 0.07 um).
+     - The audit's abutment tests, not built yet (pending row ``edra:audit:abutment``).
+   * - 2
+     - Edge-profile classes save almost nothing
+     - medium
+     - The 874 hd edges give 806 profiles, so 649,636 class pairs against 763,876 junctions,
+       49 s on one core.
+     - Each edge is checked once, and only edges that break the keep-out get pair checks.
+     - The hd audit run's report of both counts, not built yet (step 5).
+   * - 3
+     - Pin access depends on where the cell is placed
+     - medium
+     - Vertical met1 tracks take 37 positions against a cell. A pin at x = 0.07 to 0.41 has two
+       points at site 0 and none at site 1.
+     - Access is counted on horizontal met1 tracks, and from vertical ones at the worst of the
+       37 positions in R0 and MY.
+     - The audit's tracks tests, not built yet (step 5).
+   * - 4
+     - The electrical check cannot measure state-holding cells
+     - high
+     - With one enabling level per input, ``edra_c2_1`` never falls with B = 1, B rising never
+       moves ``edra_ac2_1`` and the mutex's losing grant never crosses. Each run would exit 2.
+     - Side levels and starting state follow characterisation's rule. An edge no state lets
+       through is reported by name as not sensitisable.
+     - The audit's electrical tests on these cells, not built yet (step 6).
+   * - 5
+     - Mismatch rows run only at the typical corner
+     - high
+     - A keeper fight reached 0.355 of VDD at tt, 0.207 at ff 1.95 V -40 C and 0.166 at sf.
+     - ``switch_ac2_1``, ``mutex_exclusive`` and ``mutex_glitch`` name all three corners. Our
+       own study runs sf and fs.
+     - The locked limits name the corners now. Benches and study come in step 4, not built yet.
+   * - 6
+     - The handshake block deadlocks on its first return to zero
+     - high
+     - With B of ``edra_ac2_1`` on the far end's acknowledge, a state model stopped at req = 0
+       with R1 = G1 = S1 = S2 = ack = 1.
+     - B comes from the first pipeline stage, which still deadlocks (second review, case 1).
+     - The block's Verilator testbench, not built yet (pending row ``edra:block:request-loop``).
+   * - 7
+     - The flow removes buffers that the RTL instantiates
+     - high
+     - Placement's ``remove_buffers`` took three buffers from a stand-in netlist, two at ports.
+     - Every RTL instance gets ``set_dont_touch`` before floorplanning.
+     - The routed check of ``signoff``, not built yet (step 3).
+   * - 8
+     - Width targets were below what gencell devices allow
+     - high
+     - A contacted finger takes 0.48 um and diffusion keeps 0.135 um from each edge, so
+       ``edra_c2_1`` with 6 gates a row needs 8 sites, not 6.
+     - Width limits are n + 2 sites for n gates in a row. The 6-site C-element stays an aim of
+       the topology study.
+     - The ``goals`` check of ``signoff run`` now, with the ``edra_c2_1`` area goal at 12.7872
+       um2, and the cell widths in the library documentation.
+   * - 9
+     - The locked goal lets the C-element equal the kit's composite
+     - medium
+     - An 8-site cell equals the kit's maj3_1 composite exactly, and goals hold value <= bar,
+       so the plan's "smaller" was not what the goal said.
+     - The plan now says "no larger than". The 6-site aim is not locked.
+     - The ``goals`` check of ``signoff run`` now, through the ``edra_c2_1.area_um2`` goal.
+   * - 10
+     - The hd electrical audit overruns its budget on model loads
+     - medium
+     - 158 families at 3.74 s a model load make 591 CPU s, and 3,682 ramps at 35 ms add 129 s.
+     - Each worker is one ngspice process for a list of families, 4 min on two cores.
+     - The hd audit run's printed time, not built yet (step 6).
+
+Second review
+-------------
+
+The second review found its cases by reading the plan, and nothing was simulated. For
+case 1 we traced the suggested wiring. R can fall only once C2 = 1, C2 cannot fall before
+C1, and C1 cannot fall before G and hence R, so no circular wait remains. A simulation
+comes with the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 27 25
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+   * - 1
+     - The request loop deadlocks on each client's first token. With stages C1 = C(G, !C2) and
+       C2 = C(C1, !ack), the client lowers its request while R, G, C1 and C2 are high.
+       ``edra_ac2_1`` has A = 0 and B = C1 = 1, so C1 waits for G, G for R and R for C1.
+     - Drive B from the inverse of C2 through an ``edra_c2r_1`` with its inputs tied, so that
+       reset clears the mutex request.
+     - held; not built yet, listed as pending row ``edra:block:request-loop``
+   * - 2
+     - Pin access counts points blocked by met1 inside the cell. A pin on the tracks at
+       y = 1.295 and 1.665 um, with met1 straps of other nets across both, counts two points
+       though either landing would short.
+     - Count a point only if its met1 landing, with the kit's mcon enclosure, keeps spacing to
+       all met1 and obstructions of other nets, rails included.
+     - held; not built yet, listed as pending row ``edra:audit:tracks-met1``
