@@ -27,7 +27,7 @@ Findings of the plan's review
        a band. All three readers found it.
      - Each layer keeps its own half-rule keep-out from every edge (diffusion 0.135, poly 0.105,
        li1 0.085, met1 0.07 um).
-     - The audit's abutment tests, not built yet (pending row ``edra:audit:abutment``).
+     - The audit's abutment tests, not built yet (pending row ``audit:abutment``).
    * - 2
      - Edge-profile classes save almost nothing
      - medium
@@ -64,7 +64,7 @@ Findings of the plan's review
      - With B of ``edra_ac2_1`` on the far end's acknowledge, a state model stopped at req = 0
        with R1 = G1 = S1 = S2 = ack = 1.
      - B comes from the first pipeline stage, which still deadlocks (second review, case 1).
-     - The block's Verilator testbench, not built yet (pending row ``edra:block:request-loop``).
+     - The block's Verilator testbench, not built yet (pending row ``block:request-loop``).
    * - 7
      - The flow removes buffers that the RTL instantiates
      - high
@@ -116,11 +116,11 @@ comes with the block.
        ``edra_ac2_1`` has A = 0 and B = C1 = 1, so C1 waits for G, G for R and R for C1.
      - Drive B from the inverse of C2 through an ``edra_c2r_1`` with its inputs tied, so that
        reset clears the mutex request.
-     - held; not built yet, listed as pending row ``edra:block:request-loop``
+     - held; not built yet, listed as pending row ``block:request-loop``
    * - 2
      - Pin access counts points blocked by met1 inside the cell. A pin on the tracks at
        y = 1.295 and 1.665 um, with met1 straps of other nets across both, counts two points
        though either landing would short.
      - Count a point only if its met1 landing, with the kit's mcon enclosure, keeps spacing to
        all met1 and obstructions of other nets, rails included.
-     - held; not built yet, listed as pending row ``edra:audit:tracks-met1``
+     - held; not built yet, listed as pending row ``audit:tracks-met1``

@@ -1,5 +1,5 @@
 * edra_inv_1: Y = !A
 .subckt edra_inv_1 A VGND VNB VPB VPWR Y
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.03 l=0.15
 .ends

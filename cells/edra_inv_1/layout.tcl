@@ -1,5 +1,5 @@
-edra::device MN nfet 1 0.65
-edra::device MP pfet 1 1.00
+edra::device MN nfet 1 0.42
+edra::device MP pfet 1 1.03
 edra::gate 1 1.48 0.56
 
 # sources to the rails

@@ -1,0 +1,3 @@
+# no site height
+source [file join [file dirname [info script]] .. .. layout frame.tcl]
+dict unset edra_frame site height

@@ -1,0 +1,3 @@
+# row one grid step taller than nine met1 pitches
+source [file join [file dirname [info script]] .. .. layout frame.tcl]
+dict set edra_frame site height 3.335

@@ -1,0 +1,31 @@
+# EDRA
+
+EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cell library, `edra`, that proves it. The library is drawn by our own Magic Tcl procedures from gencell devices (`nfet_01v8`, `pfet_01v8`) in a frame of 3.33 um rows and 0.48 um sites, and it is signed off with `signoff`. The audit, which reads any library and checks its architecture, comes in a later step.
+
+## Building
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell in `cells/` into `build/gds/CELL.gds` and `build/lef/CELL.lef` in one Magic process |
+| `make views` | builds, then copies the new LEF into `lef/` for committing |
+| `make check` | everything CI runs: the build, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
+
+`make check` fails when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
+
+## Tools
+
+We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `layout/frame.tcl` | the frame's numbers: site, rails, wells, implants, device rows, tracks |
+| `layout/geometry.tcl` | grid, track and placement arithmetic, testable in plain `tclsh` |
+| `layout/magic.tcl` | the procedures that draw a cell in Magic |
+| `layout/build.tcl` | the build of every cell, the site LEF and the outline layer |
+| `cells/CELL/` | `layout.tcl` (placement and wiring), `CELL.spice` (the schematic), `cell.tcl` (pins and function) |
+| `lef/` | generated LEF, committed and checked against each build by `signoff` |
+| `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
+| `doc/` | `library.rst` (cells and figures) and `design_review.rst` |
+| `tests/` | `run.tcl` and the tcltest files |
