@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 
 export PYTHON_EXE
 
-# wall time of a stage, printed when it ends
+# wall time of a stage, printed when it ends; leaves the stage's exit status in $status
 timed = start=$$(date +%s); $(1); status=$$?; \
-	echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
 .PHONY: all cells views test signoff check clean
 
@@ -17,20 +17,24 @@ all: cells
 cells:
 	@mkdir -p build/logs
 	@$(call timed,$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
-		> build/logs/cells.log 2>&1 || { grep -a 'build:\|outline:' build/logs/cells.log; false; },cells)
-	@grep -a '^build:' build/logs/cells.log
+		> build/logs/cells.log 2>&1,cells); \
+	grep -a 'build:\|outline:' build/logs/cells.log; \
+	exit $$status
 
 # refresh the committed LEF from a build
 views: cells
 	cp build/lef/*.lef lef/
 
 test:
-	@$(call timed,$(TCLSH) tests/run.tcl,test)
+	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
 
+# The verdict is repeated after the pending list so that a run ends with it.
 signoff:
-	@$(call timed,$(SIGNOFF) run signoff/edra.toml,signoff); \
-	status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; \
+	@mkdir -p build/logs
+	@$(call timed,$(SIGNOFF) run signoff/edra.toml > build/logs/signoff.txt 2>&1,signoff); \
+	cat build/logs/signoff.txt; \
+	echo; echo "signoff/pending:"; cat signoff/pending; echo; \
+	tail -n 1 build/logs/signoff.txt; \
 	exit $$status
 
 check: cells test signoff

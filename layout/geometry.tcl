@@ -24,6 +24,9 @@ proc edra::geom::number {frame args} {
         error "frame has no value for [join $args { }]"
     }
     set value [dict get $frame {*}$args]
+    if {[llength $value] == 0} {
+        error "frame value [join $args { }] is empty"
+    }
     foreach item $value {
         if {![string is double -strict $item]} {
             error "frame value [join $args { }] is not a number: $value"
@@ -32,16 +35,36 @@ proc edra::geom::number {frame args} {
     return $value
 }
 
+proc edra::geom::positive {frame args} {
+    set value [number $frame {*}$args]
+    if {[llength $value] != 1 || $value <= 0} {
+        error "frame value [join $args { }] must be one positive number, not $value"
+    }
+    return $value
+}
+
+# The grid is taken only from a frame that passes, so a refused frame leaves the
+# previous grid in force.
 proc edra::geom::check_frame {frame} {
     variable grid
-    set grid [number $frame grid]
-    set height [number $frame site height]
-    set width [number $frame site width]
-    foreach {name value} [list "site width" $width "site height" $height] {
-        if {$value <= 0} {
-            error "frame $name must be positive, not $value"
-        }
+    set saved $grid
+    set grid [positive $frame grid]
+    if {[catch {check_frame_numbers $frame} message]} {
+        set grid $saved
+        error $message
+    }
+    return 1
+}
+
+proc edra::geom::check_frame_numbers {frame} {
+    set height [positive $frame site height]
+    set width [positive $frame site width]
+    foreach value [list $width $height] {
         to_grid $value
+    }
+    foreach key {{device nfet bottom} {device pfet top} {device length} {device pitch}
+            {device first_gate} {well overhang} {rail mcon pitch} {rail mcon offset}} {
+        to_grid [positive $frame {*}$key]
     }
     lassign [track_spec $frame met1] direction pitch offset
     set rows [expr {$height / $pitch}]
@@ -57,7 +80,7 @@ proc edra::geom::check_frame {frame} {
         }
     }
     lassign [number $frame rail met1 VGND] low high
-    if {$low > -0.0 || $high < 0.0} {
+    if {$low > 0.0 || $high < 0.0} {
         error "VGND rail must straddle y = 0"
     }
     lassign [number $frame rail met1 VPWR] low high
@@ -70,7 +93,6 @@ proc edra::geom::check_frame {frame} {
     if {abs($nhigh - $plow) > 1e-9 || abs($low - $plow) > 1e-9} {
         error "nsdm, psdm and nwell must meet at one height, not $nhigh, $plow and $low"
     }
-    return 1
 }
 
 # grids
@@ -117,6 +139,9 @@ proc edra::geom::track_spec {frame layer} {
 
 proc edra::geom::met1_track {frame y} {
     lassign [track_spec $frame met1] direction pitch offset
+    if {![string is double -strict $y]} {
+        error "met1 track position is not a number: $y"
+    }
     if {![on_track $y $pitch $offset]} {
         error "met1 at y = $y is off its track grid (pitch $pitch, offset $offset);\
             nearest track is [track $y $pitch $offset]"
@@ -166,10 +191,16 @@ proc edra::geom::place_offset {frame type diffusion gate} {
 
 # rectangles
 
+proc edra::geom::normal {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
 proc edra::geom::subtract {rect holes} {
-    set pieces [list $rect]
+    set pieces [list [normal $rect]]
     foreach hole $holes {
-        lassign $hole hx1 hy1 hx2 hy2
+        lassign [normal $hole] hx1 hy1 hx2 hy2
         set next {}
         foreach piece $pieces {
             lassign $piece x1 y1 x2 y2
@@ -219,6 +250,11 @@ proc edra::geom::rail_contacts {frame sites} {
 
 proc edra::geom::implants {frame sites {islands {}}} {
     set w [width $frame $sites]
+    foreach island $islands {
+        if {[lindex $island 0] ni {nsdm psdm}} {
+            error "implant island must be nsdm or psdm, not [lindex $island 0]"
+        }
+    }
     set result {}
     foreach layer {nsdm psdm} {
         lassign [number $frame implant $layer] y1 y2

@@ -164,7 +164,10 @@ set magic_steps(wiring) [list \
     {probe narrow {edra::device MX nfet 1 0.415}} \
     {probe unknown_type {edra::device MZ nmos 1 0.65}} \
     {probe gate_beside {edra::gate 1 1.48 0.56}} \
-    {probe gate_on_column {edra::gate 2 1.48}}]
+    {probe gate_on_column {edra::gate 2 1.48}} \
+    {probe mcon_axis {edra::mcon 0.72 0.925 z}} \
+    {probe pin_direction {edra::pin A inout 0.155 1.21 0.645 1.75}} \
+    {probe tap_kind {edra::tap wtap 0.135 0.38 0.345 0.93}}]
 
 test m1_h-on-track "met1 on a track is drawn 0.17 um wide, centred on it" -body {
     lassign [probe wiring m1_on_track] status value
@@ -195,5 +198,17 @@ test gate-contact-beside-column "a gate contact beside its column is drawn" -bod
 test gate-contact-on-column "a gate contact on its own column, the default, is drawn" -body {
     probe wiring gate_on_column
 } -result {ok {}}
+
+test mcon-axis "an mcon landing along an axis other than x or y is refused" -body {
+    probe wiring mcon_axis
+} -result {error {mcon landing axis must be x or y, not z}}
+
+test pin-direction "a pin that is neither input nor output is refused" -body {
+    probe wiring pin_direction
+} -result {error {pin A: direction must be input or output, not inout}}
+
+test tap-kind "a tap that is neither ntap nor ptap is refused" -body {
+    probe wiring tap_kind
+} -result {error {unknown tap kind wtap, expected ntap or ptap}}
 
 cleanupTests

@@ -11,8 +11,8 @@ if {[llength $argv]} {
 
 # known misses
 
-# Lines are a test name, a tab and the reason. A malformed line fails the run, since
-# a name it hides could then never be held to account.
+# Lines are a test name, a tab and the reason. A malformed line fails the run rather
+# than being passed over, so the list cannot quietly drift from the tests.
 set known {}
 set broken_lines {}
 set known_path [file join $tests known_misses.txt]
