@@ -34,7 +34,7 @@ Findings of the plan's review
      - The 874 hd edges give 806 profiles, so 649,636 class pairs against 763,876 junctions,
        49 s on one core.
      - Each edge is checked once, and only edges that break the keep-out get pair checks.
-     - The hd audit run's report of both counts, not built yet (step 5).
+     - The hd audit run's report of both counts, not built yet (pending row ``audit:abutment``).
    * - 3
      - Pin access depends on where the cell is placed
      - medium
@@ -42,7 +42,7 @@ Findings of the plan's review
        points at site 0 and none at site 1.
      - Access is counted on horizontal met1 tracks, and from vertical ones at the worst of the
        37 positions in R0 and MY.
-     - The audit's tracks tests, not built yet (step 5).
+     - The audit's tracks tests, not built yet (pending row ``audit:tracks``).
    * - 4
      - The electrical check cannot measure state-holding cells
      - high
@@ -50,14 +50,17 @@ Findings of the plan's review
        moves ``edra_ac2_1`` and the mutex's losing grant never crosses. Each run would exit 2.
      - Side levels and starting state follow characterisation's rule. An edge no state lets
        through is reported by name as not sensitisable.
-     - The audit's electrical tests on these cells, not built yet (step 6).
+     - The audit's electrical tests on these cells, not built yet (pending row
+       ``audit:electrical``).
    * - 5
      - Mismatch rows run only at the typical corner
      - high
      - A keeper fight reached 0.355 of VDD at tt, 0.207 at ff 1.95 V -40 C and 0.166 at sf.
      - ``switch_ac2_1``, ``mutex_exclusive`` and ``mutex_glitch`` name all three corners. Our
        own study runs sf and fs.
-     - The locked limits name the corners now. Benches and study come in step 4, not built yet.
+     - The locked limits name the corners now. The benches and the study come in step 4
+       (pending rows ``edra:spec:switch_ac2_1``, ``edra:spec:mutex_exclusive``,
+       ``edra:spec:mutex_glitch``, ``corner:sf`` and ``corner:fs``).
    * - 6
      - The handshake block deadlocks on its first return to zero
      - high
@@ -65,12 +68,13 @@ Findings of the plan's review
        with R1 = G1 = S1 = S2 = ack = 1.
      - B comes from the first pipeline stage, which still deadlocks (second review, case 1).
      - The block's Verilator testbench, not built yet (pending row ``block:request-loop``).
+       The loop model in ``tests/handshake.test`` shows the deadlock and its fix now.
    * - 7
      - The flow removes buffers that the RTL instantiates
      - high
      - Placement's ``remove_buffers`` took three buffers from a stand-in netlist, two at ports.
      - Every RTL instance gets ``set_dont_touch`` before floorplanning.
-     - The routed check of ``signoff``, not built yet (step 3).
+     - The routed check of ``signoff``, not built yet (pending row ``edra:routed``).
    * - 8
      - Width targets were below what gencell devices allow
      - high
@@ -92,15 +96,17 @@ Findings of the plan's review
      - medium
      - 158 families at 3.74 s a model load make 591 CPU s, and 3,682 ramps at 35 ms add 129 s.
      - Each worker is one ngspice process for a list of families, 4 min on two cores.
-     - The hd audit run's printed time, not built yet (step 6).
+     - The hd audit run's printed time, not built yet (pending row ``audit:electrical``).
 
 Second review
 -------------
 
-The second review found its cases by reading the plan, and nothing was simulated. For
-case 1 we traced the suggested wiring. R can fall only once C2 = 1, C2 cannot fall before
-C1, and C1 cannot fall before G and hence R, so no circular wait remains. A simulation
-comes with the block.
+The second review found its cases by reading the plan. For case 1 we ran a gate-level
+model of one client's loop through every order in which its signals may switch
+(``tests/handshake.test``). With B on the first stage it stops after one token in the state
+the case names, and with B on the inverse of the second stage no state is stuck and the
+client completes 200 requests in a row. A simulation of the block itself comes with the
+block.
 
 .. list-table::
    :header-rows: 1

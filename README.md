@@ -27,5 +27,6 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, a Python with t
 | `cells/CELL/` | `layout.tcl` (placement and wiring), `CELL.spice` (the schematic), `cell.tcl` (pins and function) |
 | `lef/` | generated LEF, committed and checked against each build by `signoff` |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
-| `doc/` | `library.rst` (cells and figures) and `design_review.rst` |
+| `doc/` | `library.rst` (cells and figures), `design_review.rst` and `audit.rst` |
+| `block/` | the handshake block, not built yet, and the rule its request loop keeps |
 | `tests/` | `run.tcl` and the tcltest files |
