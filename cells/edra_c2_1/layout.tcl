@@ -1,17 +1,9 @@
 # One diffusion strip per row, gates A A B Y B and the output inverter.
 # Diffusion nodes from the left: shared, rail, mid, stage, shared, rail, Y.
-edra::device N4 nfet 1 0.65
-edra::device N1 nfet 2 0.65
-edra::device N2 nfet 3 0.65
-edra::device N3 nfet 4 0.65
-edra::device N5 nfet 5 0.65
-edra::device N6 nfet 6 0.65
-edra::device P4 pfet 1 0.84
-edra::device P1 pfet 2 0.84
-edra::device P2 pfet 3 0.84
-edra::device P3 pfet 4 0.84
-edra::device P5 pfet 5 0.84
-edra::device P6 pfet 6 0.84
+foreach column {1 2 3 4 5 6} nfet {N4 N1 N2 N3 N5 N6} pfet {P4 P1 P2 P3 P5 P6} {
+    edra::device $nfet nfet $column 0.65
+    edra::device $pfet pfet $column 0.84
+}
 
 # rails
 foreach x {0.96 2.88} {
