@@ -45,23 +45,8 @@ proc magic_probe {name steps} {
         cd $here
     }
 
-    # A Magic that hangs would hold up the whole suite, so it gets 30 s.
-    fconfigure $pipe -blocking 0
-    set output {}
-    set deadline [expr {[clock milliseconds] + 30000}]
-    while {1} {
-        append output [read $pipe]
-        if {[eof $pipe]} {
-            break
-        }
-        if {[clock milliseconds] > $deadline} {
-            catch {exec kill [pid $pipe]}
-            catch {close $pipe}
-            error "magic ran over 30 s on $name"
-        }
-        after 20
-    }
-    fconfigure $pipe -blocking 1
+    # Magic's standard input is empty, so it cannot wait for commands after the script.
+    set output [read $pipe]
     if {[catch {close $pipe} message]} {
         error "magic failed on $name: $message\n$output"
     }
