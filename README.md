@@ -30,3 +30,4 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, a Python with t
 | `doc/` | `library.rst` (cells and figures), `design_review.rst` and `audit.rst` |
 | `block/` | the handshake block, not built yet, and the rule its request loop keeps |
 | `tests/` | `run.tcl` and the tcltest files |
+| `block/tracks.tcl` | the routing tracks for OpenROAD, read from the frame |
