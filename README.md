@@ -14,7 +14,7 @@ EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cel
 
 ## Tools
 
-We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
+We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, OpenROAD with the sky130hs platform of OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
 
 ## Layout
 
@@ -28,6 +28,5 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, a Python with t
 | `lef/` | generated LEF, committed and checked against each build by `signoff` |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
 | `doc/` | `library.rst` (cells and figures), `design_review.rst` and `audit.rst` |
-| `block/` | the handshake block, not built yet, and the rule its request loop keeps |
+| `block/` | `tracks.tcl` (the routing tracks for OpenROAD, read from the frame), and later the handshake block |
 | `tests/` | `run.tcl` and the tcltest files |
-| `block/tracks.tcl` | the routing tracks for OpenROAD, read from the frame |
