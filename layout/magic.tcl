@@ -152,8 +152,7 @@ proc edra::poly_contact {x y} {
         [round3 [expr {$x + 0.135}]] [round3 [expr {$y + 0.165}]]
     edra::rect locali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.165}]] \
         [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.165}]]
-    edra::rect polycont [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
-        [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]]
+    edra::cut polycont $x $y
 }
 
 # wiring
@@ -176,8 +175,7 @@ proc edra::li_h {y x1 x2} {
 # mcon with its met1 landing: 0.03 um round the cut and 0.06 um at both ends along
 # the given axis
 proc edra::mcon {x y {along x}} {
-    edra::rect viali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
-        [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]]
+    edra::cut viali $x $y
     if {$along eq "x"} {
         set hx 0.145 ; set hy 0.115
     } elseif {$along eq "y"} {
@@ -200,6 +198,12 @@ proc edra::m1_h {y x1 x2} {
 proc edra::m1_v {x y1 y2} {
     edra::rect metal1 [round3 [expr {$x - 0.085}]] [round3 [expr {min($y1, $y2)}]] \
         [round3 [expr {$x + 0.085}]] [round3 [expr {max($y1, $y2)}]]
+}
+
+# a 0.17 um contact cut centred on (x, y)
+proc edra::cut {layer x y} {
+    edra::rect $layer [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
+        [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]]
 }
 
 # li1 from a diffusion contact of a device down or up to its rail
@@ -275,9 +279,7 @@ proc edra::frame {} {
     foreach x [edra::geom::rail_contacts $frame $sites] {
         foreach net {VGND VPWR} {
             lassign [edra::geom::number $frame rail li1 $net] y1 y2
-            set y [round3 [expr {($y1 + $y2) / 2.0}]]
-            edra::rect viali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
-                [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]]
+            edra::cut viali $x [round3 [expr {($y1 + $y2) / 2.0}]]
         }
     }
 
@@ -321,8 +323,8 @@ proc edra::ports {order} {
             VPWR { edra::label_port VPWR metal1 0 $p1 $w $p2 $index bidirectional power }
             VPB  { edra::label_port VPB nwell 0 $n1 $w $n2 $index bidirectional power }
             VNB  {
-                edra::rect pwell 0 $g1 $w 0.245
-                edra::label_port VNB pwell 0 $g1 $w 0.245 $index bidirectional ground
+                edra::rect pwell 0 $g1 $w $g2
+                edra::label_port VNB pwell 0 $g1 $w $g2 $index bidirectional ground
             }
             default {
                 set found 0
