@@ -1,0 +1,3 @@
+library ("verilog_unclosed") {
+    cell ("edra_inv_1") {
+        area : 4.7952;
