@@ -1,4 +1,5 @@
 library ("verilog_small") {
+    delay_model : "table_lookup";
     time_unit : "1ns";
     capacitive_load_unit(1.0, "pf");
     lu_table_template ("delay_2x3") {
@@ -30,6 +31,18 @@ library ("verilog_small") {
                     index_2("0.0005, 0.005, 0.02");
                     values("0.010, 0.040, 0.140", \
                            "0.030, 0.060, 0.160");
+                }
+                rise_transition ("delay_2x3") {
+                    index_1("0.01, 0.10");
+                    index_2("0.0005, 0.005, 0.02");
+                    values("0.010, 0.050, 0.150", \
+                           "0.040, 0.070, 0.170");
+                }
+                fall_transition ("delay_2x3") {
+                    index_1("0.01, 0.10");
+                    index_2("0.0005, 0.005, 0.02");
+                    values("0.008, 0.030, 0.100", \
+                           "0.030, 0.050, 0.120");
                 }
                 cell_fall ("delay_turned") {
                     index_1("0.0005, 0.005, 0.02");
