@@ -53,6 +53,12 @@ proc write_site_lef {frame path} {
 
 write_site_lef $edra::frame [file join $lef_dir edra_site.lef]
 
+# A cell script runs in a procedure of its own, so that its variables cannot overwrite the
+# loop's.
+proc draw_cell {path} {
+    source $path
+}
+
 set failed {}
 foreach name $names {
     set folder [file join $root cells $name]
@@ -63,7 +69,7 @@ foreach name $names {
             error "cell.tcl names [dict get $cell name], not $name"
         }
         edra::cell_begin $name [dict get $cell sites]
-        source [file join $folder layout.tcl]
+        draw_cell [file join $folder layout.tcl]
         edra::cell_end [dict get $cell ports] $gds_dir $lef_dir
         stamp_lef [file join $lef_dir $name.lef] cells/$name
     } message]} {
