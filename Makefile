@@ -10,7 +10,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views test signoff check clean
+.PHONY: all cells views extract lib test signoff check clean
 
 all: cells
 
@@ -20,6 +20,19 @@ cells:
 		> build/logs/cells.log 2>&1,cells); \
 	grep -a 'build:\|outline:' build/logs/cells.log; \
 	exit $$status
+
+# netlists of every cell of signoff/edra.toml, for characterisation
+extract:
+	@mkdir -p build/logs
+	@$(call timed,$(SIGNOFF) extract signoff/edra.toml > build/logs/extract.log 2>&1,extract); \
+	if [ $$status -ne 0 ]; then cat build/logs/extract.log; fi; \
+	exit $$status
+
+# Liberty at the three corners, one ngspice run a cell and corner, CHAR_WORKERS at once
+CHAR_WORKERS ?= $(shell nproc)
+
+lib: extract
+	@$(call timed,$(TCLSH) char/characterise.tcl -workers $(CHAR_WORKERS),lib); exit $$status
 
 # refresh the committed LEF from a build
 views: cells
@@ -37,7 +50,7 @@ signoff:
 	tail -n 1 build/logs/signoff.txt; \
 	exit $$status
 
-check: cells test signoff
+check: cells extract lib test signoff
 
 clean:
 	rm -rf build

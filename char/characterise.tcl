@@ -1,0 +1,139 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {corner model tables deck results liberty pool} {
+    source [file join $root char $part.tcl]
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh char/characterise.tcl ?-workers N? ?-corners {CORNER ...}? ?-cells {CELL ...}?"
+    exit 2
+}
+
+# The cells of [library] in signoff/edra.toml, which are the library's.
+proc library_cells {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "$path has no cells list under \[library\]"
+    }
+    regexp -all -inline {[A-Za-z0-9_]+} [regsub -all {#[^\n]*} $list ""]
+}
+
+set workers [exec nproc]
+set corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set names {}
+foreach {option value} $argv {
+    switch -- $option {
+        -workers {set workers $value}
+        -corners {set corners $value}
+        -cells {set names $value}
+        default usage
+    }
+}
+if {[llength $argv] % 2 || ![string is integer -strict $workers] || $workers < 1} {
+    usage
+}
+
+proc fail {message} {
+    puts stderr "char: $message"
+    exit 1
+}
+
+if {[catch {
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "no device models at $models"
+    }
+    if {![llength $names]} {
+        set names [library_cells [file join $root signoff edra.toml]]
+    }
+    set corners [lmap name $corners {char::corner $name}]
+} message]} {
+    fail $message
+}
+
+# decks
+
+set jobs {}
+set decks {}
+if {[catch {
+    foreach name $names {
+        set cell [char::read_cell [file join $root cells $name cell.tcl]]
+        set model [char::explore $cell]
+        set netlist [file join $root build extracted $name.spice]
+        if {![file readable $netlist]} {
+            error "$name: no extracted netlist $netlist (make extract)"
+        }
+        foreach corner $corners {
+            set deck [char::deck $cell $model $corner $netlist $models]
+            set folder [file join $root build char $name [dict get $corner name]]
+            file delete -force $folder
+            file mkdir $folder
+            set handle [open [file join $folder deck.sp] w]
+            puts -nonewline $handle [dict get $deck text]
+            close $handle
+
+            # ngspice reads this at start-up, before the deck, which is where the thread count
+            # and the kit's compatibility mode must be set.
+            set handle [open [file join $folder .spiceinit] w]
+            puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+            close $handle
+
+            set key [list $name [dict get $corner name]]
+            dict set decks $key [list $cell $corner $deck]
+            lappend jobs [list [llength [dict get $deck points]] [dict create key $key folder $folder deck deck.sp]]
+        }
+    }
+} message]} {
+    fail $message
+}
+
+# Long decks go first, so that the pool ends together.
+set jobs [lmap job [lsort -integer -decreasing -index 0 $jobs] {lindex $job 1}]
+
+# runs
+
+set figures {}
+proc finished {key status output seconds} {
+    global decks figures
+    lassign [dict get $decks $key] cell corner deck
+    if {$status != 0} {
+        set first [lindex [dict get $deck plan] 0]
+        error "[join $key]: [char::run_text $cell $first]: ngspice ended with status $status"
+    }
+    set found [char::measures $cell $corner $deck $output]
+    dict set figures $key [char::figures $cell $corner $deck $found]
+    puts [format "char: %-14s %-14s %6.1f s" {*}$key $seconds]
+    flush stdout
+}
+
+set started [clock milliseconds]
+if {[catch {char::run_pool $jobs $workers finished} message]} {
+    fail $message
+}
+
+# Liberty
+
+if {[catch {
+    file mkdir [file join $root build lib]
+    foreach corner $corners {
+        set entries {}
+        foreach name $names {
+            set key [list $name [dict get $corner name]]
+            lassign [dict get $decks $key] cell - deck
+            lappend entries [list $cell $deck [dict get $figures $key]]
+        }
+        set path [file join $root build lib edra_[dict get $corner name].lib]
+        set handle [open $path w]
+        puts -nonewline $handle [char::liberty $corner $entries]
+        close $handle
+        puts "char: wrote [file join build lib [file tail $path]]"
+    }
+} message]} {
+    fail $message
+}
+puts [format "char: %d cells at %d corners with %d workers in %.1f s" \
+    [llength $names] [llength $corners] $workers [expr {([clock milliseconds] - $started) / 1000.0}]]
