@@ -4,7 +4,8 @@ foreach part {corner model tables deck results liberty pool} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh char/characterise.tcl ?-workers N? ?-corners {CORNER ...}? ?-cells {CELL ...}?"
+    puts stderr "usage: tclsh char/characterise.tcl ?-workers N? ?-corners {CORNER ...}? ?-cells {CELL ...}?\
+        ?-description PATTERN? ?-netlist PATTERN? ?-out FOLDER?"
     exit 2
 }
 
@@ -19,14 +20,21 @@ proc library_cells {path} {
     regexp -all -inline {[A-Za-z0-9_]+} [regsub -all {#[^\n]*} $list ""]
 }
 
+# In the patterns, {cell} stands for the cell's name.
 set workers [exec nproc]
 set corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
 set names {}
+set description cells/{cell}/cell.tcl
+set netlist_pattern build/extracted/{cell}.spice
+set out build
 foreach {option value} $argv {
     switch -- $option {
         -workers {set workers $value}
         -corners {set corners $value}
         -cells {set names $value}
+        -description {set description $value}
+        -netlist {set netlist_pattern $value}
+        -out {set out $value}
         default usage
     }
 }
@@ -61,15 +69,18 @@ set jobs {}
 set decks {}
 if {[catch {
     foreach name $names {
-        set cell [char::read_cell [file join $root cells $name cell.tcl]]
+        set cell [char::read_cell [file join $root [string map [list {{cell}} $name] $description]]]
+        if {[dict get $cell name] ne $name} {
+            error "the description of $name names [dict get $cell name]"
+        }
         set model [char::explore $cell]
-        set netlist [file join $root build extracted $name.spice]
+        set netlist [file join $root [string map [list {{cell}} $name] $netlist_pattern]]
         if {![file readable $netlist]} {
-            error "$name: no extracted netlist $netlist (make extract)"
+            error "$name: no netlist $netlist (make extract)"
         }
         foreach corner $corners {
             set deck [char::deck $cell $model $corner $netlist $models]
-            set folder [file join $root build char $name [dict get $corner name]]
+            set folder [file join $root $out char $name [dict get $corner name]]
             file delete -force $folder
             file mkdir $folder
             set handle [open [file join $folder deck.sp] w]
@@ -83,6 +94,7 @@ if {[catch {
             close $handle
 
             set key [list $name [dict get $corner name]]
+            dict set deck folder $folder
             dict set decks $key [list $cell $corner $deck]
             lappend jobs [list [llength [dict get $deck points]] [dict create key $key folder $folder deck deck.sp]]
         }
@@ -97,14 +109,15 @@ set jobs [lmap job [lsort -integer -decreasing -index 0 $jobs] {lindex $job 1}]
 # runs
 
 set figures {}
-proc finished {key status output seconds} {
+# A deck that stops early is named by the measures it did not reach, and only then by its status.
+proc finished {key status seconds} {
     global decks figures
     lassign [dict get $decks $key] cell corner deck
+    set found [char::collect $cell $corner $deck [dict get $deck folder]]
     if {$status != 0} {
         set first [lindex [dict get $deck plan] 0]
         error "[join $key]: [char::run_text $cell $first]: ngspice ended with status $status"
     }
-    set found [char::measures $cell $corner $deck $output]
     dict set figures $key [char::figures $cell $corner $deck $found]
     puts [format "char: %-14s %-14s %6.1f s" {*}$key $seconds]
     flush stdout
@@ -118,7 +131,7 @@ if {[catch {char::run_pool $jobs $workers finished} message]} {
 # Liberty
 
 if {[catch {
-    file mkdir [file join $root build lib]
+    file mkdir [file join $root $out lib]
     foreach corner $corners {
         set entries {}
         foreach name $names {
@@ -126,11 +139,11 @@ if {[catch {
             lassign [dict get $decks $key] cell - deck
             lappend entries [list $cell $deck [dict get $figures $key]]
         }
-        set path [file join $root build lib edra_[dict get $corner name].lib]
+        set path [file join $root $out lib edra_[dict get $corner name].lib]
         set handle [open $path w]
         puts -nonewline $handle [char::liberty $corner $entries]
         close $handle
-        puts "char: wrote [file join build lib [file tail $path]]"
+        puts "char: wrote [file join $out lib [file tail $path]]"
     }
 } message]} {
     fail $message

@@ -1,7 +1,7 @@
 namespace eval char {
     # Each vector of the way to a state is held this long, plus the settling of the load.
     variable hold_base 2.0
-    variable hold_per_load 30.0
+    variable hold_per_load 60.0
 
     # A leakage state is held this long, so that stacks and floating nodes reach their DC levels.
     variable leakage_hold 1e6

@@ -3,9 +3,9 @@ namespace eval char {
 }
 
 # Runs each job's ngspice deck in its own folder, at most workers at once. A job is a dict of
-# key, folder and deck. done is called with the key, the exit status, the output and the
-# seconds taken, as each job ends; an error from it stops the pool, ends the runs still going
-# and is raised again here.
+# key, folder and deck. ngspice's output goes to ngspice.log in the folder, and done is called
+# with the key, the exit status and the seconds taken as each job ends. An error from done
+# stops the pool, ends the runs still going and is raised again here.
 proc char::run_pool {jobs workers done} {
     variable pool
     set ::env(OMP_NUM_THREADS) 1
@@ -65,7 +65,7 @@ proc char::job_output {key} {
     set handle [open [file join [dict get $entry job folder] ngspice.log] w]
     puts -nonewline $handle [dict get $entry output]
     close $handle
-    if {[catch {{*}[dict get $pool done] $key $status [dict get $entry output] $seconds} message]} {
+    if {[catch {{*}[dict get $pool done] $key $status $seconds} message]} {
         if {[dict get $pool failure] eq ""} {
             dict set pool failure $message
         }

@@ -17,7 +17,7 @@ proc char::read_output {text} {
             dict set failed [string tolower $name] $line
         } elseif {[regexp {^\s*\.?meas(?:ure)?\s+\S+\s+(\S+).*failed!} $line -> name]} {
             dict set failed [string tolower $name] $line
-        } elseif {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|is not a valid|^\s*too (few|many) parameters} $line]} {
+        } elseif {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|unable to open|is not a valid|^\s*too (few|many) parameters} $line]} {
             lappend errors [list $run [string trim $line]]
         } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
             set name [string tolower $name]
@@ -94,6 +94,19 @@ proc char::measures {cell corner deck output} {
         }
     }
     return $found
+}
+
+# The ngspice output of one deck, from its run folder.
+proc char::collect {cell corner deck folder} {
+    set path [file join $folder ngspice.log]
+    if {![file exists $path]} {
+        set first [lindex [dict get $deck plan] 0]
+        error "[dict get $cell name] [dict get $corner name]: [run_text $cell $first]: no ngspice output in $path"
+    }
+    set handle [open $path r]
+    set output [read $handle]
+    close $handle
+    measures $cell $corner $deck $output
 }
 
 # The figures of each point: delay and slew of each output that switches (ns), the energy
