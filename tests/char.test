@@ -486,6 +486,42 @@ test char-run-corner "a corner that is no kit corner stops the run" -body {
         -out build/tests/char/nokit 2>@1} output] [lindex [split $output \n] 0]
 } -result {1 {char: corner nokit_025C_1v80 is not a kit corner name such as tt_025C_1v80}}
 
+# One ngspice run of the mutex stand-in on two slews and two loads: the run in which the
+# released grant falls and the waiting one rises measures both, and each grant's table of
+# that edge takes the slower of its side states.
+test char-run-mutex "the mutex stand-in characterises, with both grants moving in one run" -setup {
+    set saved $char::points
+    set char::points 2
+    set folder [file join $scratch mutex]
+    file delete -force $folder
+    file mkdir $folder
+} -body {
+    set cell [case_cell edra_mutex_1]
+    set corner [char::corner tt_025C_1v80]
+    set deck [char::deck $cell [char::explore $cell] $corner [file join $cases char_edra_mutex_1.spice] \
+        [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]
+    write_text [file join $folder deck.sp] [dict get $deck text]
+    write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    char::run_pool [list [dict create key mutex folder $folder deck deck.sp]] 1 {apply {{key status seconds} {}}}
+    set figures [char::figures $cell $corner $deck [char::collect $cell $corner $deck $folder]]
+    set arcs [char::arcs $cell [dict get $deck model events]]
+    set released [lindex [dict get $arcs {G1 R1} edges 0] end]
+    set both [dict get $figures [char::sweep_id $deck $released] {0 0}]
+    set tables [char::arc_tables $deck $figures [dict get $arcs {G1 R1}] 0]
+    set sides [lmap event [dict get $arcs {G1 R1} edges 0] {
+        lmap point [char::sweep_points $deck] {dict get $figures [char::sweep_id $deck $event] $point delay G1}
+    }]
+    set slowest [lmap a [lindex $sides 0] b [lindex $sides 1] {expr {max($a, $b)}}]
+    set text [char::cell_text $cell $corner $deck $figures]
+    set start [string first {related_pin : "R1";} $text [string first {pin ("G2")} $text]]
+    set timing [string range $text [string first "timing ()" $text $start] end]
+    list [lsort [dict keys [dict get $both delay]]] [expr {[dict get $tables delay] eq $slowest}] \
+        [regexp {cell_rise} [string range $timing 0 [string first "\n            \}" $timing]]] \
+        [regexp {cell_fall} [string range $timing 0 [string first "\n            \}" $timing]]]
+} -cleanup {
+    set char::points $saved
+} -result {{G1 G2} 1 1 0}
+
 # pool
 
 # A stand-in for ngspice on PATH, which prints its deck and ends with the status the deck names.
