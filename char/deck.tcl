@@ -9,7 +9,7 @@ namespace eval char {
     # tolerances as signoff's arcs check simulates
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-    # An output counts as settled within this share of the supply of its rail.
+    # An output has settled once it is within this share of the supply from its rail.
     variable settled 0.05
 }
 
@@ -76,63 +76,21 @@ proc char::pwl {pin path hold start ramp voltage} {
     return $points
 }
 
-# The deck for one cell at one corner, and the plan that names each of its measures.
-# The plan is a list of runs: a sweep of one switching event over every index point, one
-# point of an event that moves no output (for the pin capacitance), or one leakage state.
-proc char::deck {cell model corner netlist models} {
-    set name [dict get $cell name]
-    set voltage [dict get $corner voltage]
-    set inputs [pins $cell input]
-    set outputs [pins $cell output]
-    set supplies [supplies $cell]
-    set slews [slew_index]
-    set loads [expr {[llength $outputs] ? [load_index $cell] : [list $::char::load_first]}]
-
-    set wanted [string tolower [dict get $cell ports]]
-    if {[string tolower [netlist_ports $netlist $name]] ne $wanted} {
-        error "$name: the ports of $netlist are not [dict get $cell ports]"
-    }
-
-    set lines [list "* $name at [dict get $corner name], written by char/characterise.tcl"]
-    if {[has_devices $netlist]} {
-        lappend lines ".lib \"$models\" [dict get $corner section]"
-    }
-    lappend lines ".include \"$netlist\"" ".temp [dict get $corner temperature]" \
-        ".option $::char::options"
-    dict for {port kind} $supplies {
-        set level [expr {$kind eq "power" ? $voltage : 0}]
-        lappend lines "v[node $port] [node $port] 0 [volts $level]"
-    }
-    foreach pin $inputs {
-        lappend lines "v[node $pin] [node $pin] 0 pwl(0 0 1 0)"
-    }
-    foreach pin $outputs {
-        lappend lines "c[node $pin] [node $pin] 0 [lindex $loads 0]p"
-    }
-    lappend lines "xdut [join [lmap port [dict get $cell ports] {node $port}]] $name"
-    lappend lines .control "set num_threads=1"
-
-    set probes {}
-    foreach pin [concat $inputs $outputs] {
-        lappend probes "v([node $pin])"
-    }
-    foreach port [concat [dict keys $supplies] $inputs] {
-        lappend probes "i(v[node $port])"
-    }
-    lappend lines "save [join $probes]"
-
+# The runs of a deck: a sweep of each switching event over every index point, one point of
+# each event that moves no output (for the pin capacitance), and each leakage state.
+proc char::plan {cell model slews loads} {
     set plan {}
     set events [dict get $model events]
+    set every {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lappend every [list $i $j]
+        }
+    }
     set number 0
     foreach event $events {
         if {[dict size [dict get $event switched]]} {
-            set points {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    lappend points [list $i $j]
-                }
-            }
-            lappend plan [dict create kind sweep id e$number event $event points $points]
+            lappend plan [dict create kind sweep id e$number event $event points $every]
         }
         incr number
     }
@@ -147,99 +105,170 @@ proc char::deck {cell model corner netlist models} {
             path [dict get $model paths $state] points {{0 0}}]
         incr number
     }
+    return $plan
+}
 
-    set thresholds [threshold_volts $voltage]
-    set runs {}
+# The timing of one point of a run, in ns: when its last vector starts, how long its edge
+# lasts, when its measures end, and the output levels expected at the end.
+proc char::point_times {cell run slew load} {
+    variable quick_slew
+    variable leakage_hold
+    set hold [hold $load]
+    if {[dict get $run kind] eq "leakage"} {
+        set path [dict get $run path]
+        set ramp [ramp $quick_slew]
+        set tail $leakage_hold
+        set expected [outputs_of $cell {*}[dict get $run state]]
+    } else {
+        set path [dict get $run event path]
+        set ramp [ramp $slew]
+        set tail $hold
+        set expected [dict get $run event after_outputs]
+    }
+    set start [expr {([llength $path] - 1) * $hold}]
+    dict create path $path hold $hold start $start ramp $ramp \
+        end [expr {$start + $ramp + $tail}] expected $expected
+}
+
+# The lines of one point: the sources and loads, the transient and its measures.
+proc char::point_lines {cell corner run point times prefix} {
+    set voltage [dict get $corner voltage]
+    set supplies [supplies $cell]
+    set kind [dict get $run kind]
+    set start [dict get $times start]
+    set end [dict get $times end]
+    set lines {}
+    set measures {}
+    foreach pin [pins $cell input] {
+        lappend lines "alter @v[node $pin]\[pwl\] = \[ [pwl $pin [dict get $times path] [dict get $times hold] \
+            $start [dict get $times ramp] $voltage] \]"
+    }
+    foreach pin [pins $cell output] {
+        lappend lines "alter c[node $pin] = [dict get $point load]p"
+    }
+
+    # The step follows the input edge. A run goes on a little past its last measure, which
+    # ngspice cannot take at the very end.
+    if {$kind eq "leakage"} {
+        set most [expr {$::char::leakage_hold / 100}]
+        set tail $most
+    } else {
+        set most [expr {min(0.1, max(0.01, [dict get $times ramp]))}]
+        set tail 0.01
+    }
+    lappend lines "tran [seconds [expr {$most / 10}]] [seconds [expr {$end + $tail}]] 0 [seconds $most]"
+
+    # levels before and after
+    set at 0
+    foreach pin [pins $cell output] {
+        if {$kind ne "leakage"} {
+            lappend lines "meas tran ${prefix}_o${at}s find v([node $pin]) at=[seconds $start]"
+            lappend measures o${at}s
+        }
+        lappend lines "meas tran ${prefix}_o${at}f find v([node $pin]) at=[seconds $end]"
+        lappend measures o${at}f
+        incr at
+    }
+
+    # crossings of the outputs that switch
+    if {$kind eq "sweep"} {
+        set thresholds [threshold_volts $voltage]
+        set at 0
+        foreach pin [pins $cell output] {
+            if {[dict exists $run event switched $pin]} {
+                set way [edge_name [dict get $run event switched $pin]]
+                foreach {field mark} {m middle l lower u upper} {
+                    lappend lines "meas tran ${prefix}_o$at$field when v([node $pin])=[volts [dict get $thresholds $mark]]\
+                        $way=1 td=[seconds $start]"
+                    lappend measures o$at$field
+                }
+            }
+            incr at
+        }
+    }
+
+    # charge from the supplies and into the input that moves, and the current left at the end
+    dict for {port role} $supplies {
+        if {$role eq "power" && $kind ne "leakage"} {
+            lappend lines "meas tran ${prefix}_q[node $port] integ i(v[node $port]) from=[seconds $start] to=[seconds $end]"
+            lappend measures q[node $port]
+        }
+    }
+    if {$kind ne "leakage"} {
+        set pin [node [dict get $run event pin]]
+        lappend lines "meas tran ${prefix}_qin integ i(v$pin) from=[seconds $start] to=[seconds $end]"
+        lappend lines "meas tran ${prefix}_iin find i(v$pin) at=[seconds $end]"
+        lappend measures qin iin
+    }
+    dict for {port role} $supplies {
+        if {$role eq "power"} {
+            lappend lines "meas tran ${prefix}_i[node $port] find i(v[node $port]) at=[seconds $end]"
+            lappend measures i[node $port]
+        }
+    }
+    lappend lines "destroy all"
+    list $lines $measures
+}
+
+# The deck for one cell at one corner, with its plan and, for each point, the names of its
+# measures and its times.
+proc char::deck {cell model corner netlist models} {
+    set name [dict get $cell name]
+    set inputs [pins $cell input]
+    set outputs [pins $cell output]
+    set slews [slew_index]
+    set loads [expr {[llength $outputs] ? [load_index $cell] : [list $::char::load_first]}]
+
+    set wanted [string tolower [dict get $cell ports]]
+    if {[string tolower [netlist_ports $netlist $name]] ne $wanted} {
+        error "$name: the ports of $netlist are not [dict get $cell ports]"
+    }
+
+    # circuit
+    set lines [list "* $name at [dict get $corner name], written by char/characterise.tcl"]
+    if {[has_devices $netlist]} {
+        lappend lines ".lib \"$models\" [dict get $corner section]"
+    }
+    lappend lines ".include \"$netlist\"" ".temp [dict get $corner temperature]" \
+        ".option $::char::options"
+    dict for {port role} [supplies $cell] {
+        set level [expr {$role eq "power" ? [dict get $corner voltage] : 0}]
+        lappend lines "v[node $port] [node $port] 0 [volts $level]"
+    }
+    foreach pin $inputs {
+        lappend lines "v[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin $outputs {
+        lappend lines "c[node $pin] [node $pin] 0 [lindex $loads 0]p"
+    }
+    lappend lines "xdut [join [lmap port [dict get $cell ports] {node $port}]] $name"
+
+    # control
+    lappend lines .control "set num_threads=1"
+    set probes {}
+    foreach pin [concat $inputs $outputs] {
+        lappend probes "v([node $pin])"
+    }
+    foreach port [concat [dict keys [supplies $cell]] $inputs] {
+        lappend probes "i(v[node $port])"
+    }
+    lappend lines "save [join $probes]"
+
+    set plan [plan $cell $model $slews $loads]
+    set points {}
     foreach run $plan {
         lappend lines "echo \"char: run [dict get $run id]\""
         foreach point [dict get $run points] {
             lassign $point i j
-            set slew [lindex $slews $i]
-            set load [lindex $loads $j]
             set prefix [dict get $run id]_${i}_$j
-            set hold [hold $load]
-            set measures {}
-            if {[dict get $run kind] eq "leakage"} {
-                set path [dict get $run path]
-                set start [expr {([llength $path] - 1) * $hold}]
-                set ramp [ramp $::char::quick_slew]
-                set end [expr {$start + $ramp + $::char::leakage_hold}]
-                set expected [outputs_of $cell {*}[dict get $run state]]
-            } else {
-                set event [dict get $run event]
-                set path [dict get $event path]
-                set start [expr {([llength $path] - 1) * $hold}]
-                set ramp [ramp $slew]
-                set end [expr {$start + $ramp + $hold}]
-                set expected [dict get $event after_outputs]
-            }
-            foreach pin $inputs {
-                lappend lines "alter @v[node $pin]\[pwl\] = \[ [pwl $pin $path $hold $start $ramp $voltage] \]"
-            }
-            foreach pin $outputs {
-                lappend lines "alter c[node $pin] = ${load}p"
-            }
-            # The run goes on a little past its last measure, which ngspice cannot take at the very end.
-            if {[dict get $run kind] eq "leakage"} {
-                set most [expr {$::char::leakage_hold / 100}]
-                set tail $most
-            } else {
-                set most [expr {min(0.1, max(0.01, $ramp))}]
-                set tail 0.01
-            }
-            lappend lines "tran [seconds [expr {$most / 10}]] [seconds [expr {$end + $tail}]] 0 [seconds $most]"
-
-            # levels before and after
-            set at 0
-            foreach pin $outputs {
-                if {[dict get $run kind] ne "leakage"} {
-                    lappend lines "meas tran ${prefix}_o${at}s find v([node $pin]) at=[seconds $start]"
-                    lappend measures o${at}s
-                }
-                lappend lines "meas tran ${prefix}_o${at}f find v([node $pin]) at=[seconds $end]"
-                lappend measures o${at}f
-                incr at
-            }
-
-            # crossings of the outputs that switch
-            if {[dict get $run kind] eq "sweep"} {
-                set at 0
-                foreach pin $outputs {
-                    if {[dict exists $event switched $pin]} {
-                        set way [edge_name [dict get $event switched $pin]]
-                        foreach {field mark} {m middle l lower u upper} {
-                            lappend lines "meas tran ${prefix}_o$at$field when v([node $pin])=[volts [dict get $thresholds $mark]] $way=1 td=[seconds $start]"
-                            lappend measures o$at$field
-                        }
-                    }
-                    incr at
-                }
-            }
-
-            # charge from the supplies, and into the input that moves
-            if {[dict get $run kind] ne "leakage"} {
-                foreach port [dict keys $supplies] {
-                    if {[dict get $supplies $port] eq "power"} {
-                        lappend lines "meas tran ${prefix}_q[node $port] integ i(v[node $port]) from=[seconds $start] to=[seconds $end]"
-                        lappend measures q[node $port]
-                    }
-                }
-                set pin [dict get $event pin]
-                lappend lines "meas tran ${prefix}_qin integ i(v[node $pin]) from=[seconds $start] to=[seconds $end]"
-                lappend lines "meas tran ${prefix}_iin find i(v[node $pin]) at=[seconds $end]"
-                lappend measures qin iin
-            }
-            foreach port [dict keys $supplies] {
-                if {[dict get $supplies $port] eq "power"} {
-                    lappend lines "meas tran ${prefix}_i[node $port] find i(v[node $port]) at=[seconds $end]"
-                    lappend measures i[node $port]
-                }
-            }
-            lappend lines "destroy all"
-            lappend runs [dict create id [dict get $run id] point $point prefix $prefix \
-                measures $measures start $start end $end ramp $ramp slew $slew load $load expected $expected]
+            set where [dict create slew [lindex $slews $i] load [lindex $loads $j]]
+            set times [point_times $cell $run [dict get $where slew] [dict get $where load]]
+            lassign [point_lines $cell $corner $run $where $times $prefix] more measures
+            lappend lines {*}$more
+            lappend points [dict merge $times $where [dict create id [dict get $run id] point $point \
+                prefix $prefix measures $measures]]
         }
     }
     lappend lines quit .endc .end
-    dict create text "[join $lines \n]\n" plan $plan points $runs slews $slews loads $loads model $model
+    dict create text "[join $lines \n]\n" plan $plan points $points slews $slews loads $loads model $model
 }

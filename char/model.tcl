@@ -442,6 +442,7 @@ proc char::when_text {cell vector state} {
     join $words &
 }
 
+# A cell's drive is its drive key, else the number that ends its name.
 proc char::drive {cell} {
     if {[dict exists $cell drive]} {
         return [dict get $cell drive]

@@ -37,6 +37,8 @@ proc char::slew_index {} {
     geometric $slew_first $slew_last $points 5
 }
 
+# The largest load is the cell's max_load (pF) where its description gives one, else
+# load_per_drive times its drive.
 proc char::load_index {cell} {
     variable load_first
     variable load_per_drive
