@@ -338,6 +338,48 @@ test char-liberty-header "the header states the kit's units, thresholds and the 
         [regexp {nom_temperature : 100.0;} $text] [regexp {slew_derate_from_library : 1.0;} $text]
 } -result {1 1 1 1 1 1 1 1}
 
+# A library attribute's value, as simple or complex attribute, without quotes and brackets.
+proc liberty_attribute {text key} {
+    if {![regexp "\\m$key\\s*(?::|\\()\\s*(\[^;\]*);" $text -> value]} {
+        return ""
+    }
+    regsub -all {[\s"()]} $value ""
+}
+
+# Values agree part by part, numbers by value and words as they are spelt.
+proc same_attribute {a b} {
+    set first [split $a ,]
+    set second [split $b ,]
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach x $first y $second {
+        if {[string is double -strict $x] && [string is double -strict $y] ? $x != $y : $x ne $y} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The kit's high-speed Liberty comes with the flow's sky130hs platform on this machine.
+test char-liberty-kit "units, thresholds and slew derate are the kit's sky130_fd_sc_hs ones" -body {
+    set kit [read_text [file join $env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib]]
+    set ours [char::header [char::corner tt_025C_1v80]]
+    set differ {}
+    foreach key {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
+            capacitive_load_unit input_threshold_pct_rise input_threshold_pct_fall
+            output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
+            slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+            slew_derate_from_library} {
+        set theirs [liberty_attribute $kit $key]
+        set mine [liberty_attribute $ours $key]
+        if {$theirs eq "" || ![same_attribute $theirs $mine]} {
+            lappend differ "$key: kit {$theirs}, ours {$mine}"
+        }
+    }
+    set differ
+} -result {}
+
 # ngspice output
 
 # The fixture is ngspice's output for a deck of two slews and two loads on the captured
