@@ -33,7 +33,9 @@ proc char::start_job {job} {
     variable pool
     set here [pwd]
     cd [dict get $job folder]
-    set failed [catch {open [list | ngspice -b [dict get $job deck] 2> ngspice.err] r} channel]
+    # ngspice writes its errors to stderr, and the run they belong to shows only in stdout, so
+    # both go to one log, stdout line by line so that neither cuts into a line of the other.
+    set failed [catch {open [list | stdbuf -oL ngspice -b [dict get $job deck] 2>@1] r} channel]
     cd $here
     if {$failed} {
         dict set pool failure "[dict get $job key]: cannot start ngspice: $channel"

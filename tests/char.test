@@ -566,10 +566,11 @@ test char-run-mutex "the mutex stand-in characterises, with both grants moving i
 
 # pool
 
-# A stand-in for ngspice on PATH, which prints its deck and ends with the status the deck names.
+# A stand-in for ngspice on PATH, which prints its deck, then a line on stderr, and ends with the
+# status the deck names.
 proc fake_ngspice {folder} {
     file mkdir $folder
-    write_text [file join $folder ngspice] "#!/bin/sh\ncat \"\$2\"\nexit \$(grep -o 'status \[0-9\]*' \"\$2\" | cut -d' ' -f2)\n"
+    write_text [file join $folder ngspice] "#!/bin/sh\ncat \"\$2\"\necho 'Error: on stderr' >&2\nexit \$(grep -o 'status \[0-9\]*' \"\$2\" | cut -d' ' -f2)\n"
     file attributes [file join $folder ngspice] -permissions 0755
 }
 
@@ -603,10 +604,10 @@ test char-pool-runs "the pool runs every job in its folder and keeps its output"
     set pool_seen {}
 } -body {
     char::run_pool [pool_jobs $folder {0 0 0 0 0}] 2 pool_done
-    list [lsort $pool_seen] [string trim [read_text [file join $folder run3 ngspice.log]]]
+    list [lsort $pool_seen] [split [string trim [read_text [file join $folder run3 ngspice.log]]] \n]
 } -cleanup {
     set env(PATH) $saved
-} -result {{{job0 0} {job1 0} {job2 0} {job3 0} {job4 0}} {deck 3 status 0}}
+} -result {{{job0 0} {job1 0} {job2 0} {job3 0} {job4 0}} {{deck 3 status 0} {Error: on stderr}}}
 
 test char-pool-failure "a job whose check fails stops the pool with its message" -setup {
     set folder [file join $scratch pool]

@@ -24,4 +24,4 @@ close $handle
 
 cd $folder
 set env(OMP_NUM_THREADS) 1
-exec ngspice -b deck.sp > [file join $root tests fixtures char_edra_inv_1_tt.out] 2> ngspice.err
+exec stdbuf -oL ngspice -b deck.sp > [file join $root tests fixtures char_edra_inv_1_tt.out] 2>@1
