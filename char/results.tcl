@@ -9,7 +9,9 @@ proc char::read_output {text} {
     set failed {}
     set errors {}
     set run ""
-    foreach line [split $text \n] {
+
+    # ngspice ends its progress lines with a carriage return alone.
+    foreach line [split [string map {\r \n} $text] \n] {
         if {[regexp {^char: run (\S+)$} $line -> run]} {
             continue
         }
