@@ -10,7 +10,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib test signoff check clean
+.PHONY: all cells views extract lib datasheet test signoff check clean
 
 all: cells
 
@@ -30,13 +30,29 @@ extract:
 
 # Liberty at the three corners, one ngspice run a cell and corner, CHAR_WORKERS at once
 CHAR_WORKERS ?= $(shell nproc)
+TYPICAL = build/lib/edra_tt_025C_1v80.lib
 
 lib: extract
-	@$(call timed,$(TCLSH) char/characterise.tcl -workers $(CHAR_WORKERS),lib); exit $$status
+	@mkdir -p build/logs
+	@$(call timed,$(TCLSH) char/characterise.tcl -workers $(CHAR_WORKERS) \
+		> build/logs/lib.log 2>&1,lib); \
+	cat build/logs/lib.log; \
+	if [ $$status -eq 0 ]; then \
+		$(TCLSH) char/verilog.tcl $(TYPICAL) build/verilog || status=1; \
+	fi; \
+	exit $$status
 
-# refresh the committed LEF from a build
-views: cells
+# the datasheet tables of doc/library.rst, from the last make lib
+datasheet:
+	$(TCLSH) char/datasheet.tcl doc/datasheet.rst "make lib at $$(git rev-parse --short HEAD)" \
+		build/logs/lib.log
+
+# refresh the committed views from a build
+views: cells lib
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test:
 	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status

@@ -22,7 +22,7 @@ proc library_cells {path} {
 
 # In the patterns, {cell} stands for the cell's name.
 set workers [exec nproc]
-set corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set corners $char::corners
 set names {}
 set description cells/{cell}/cell.tcl
 set netlist_pattern build/extracted/{cell}.spice

@@ -1,4 +1,7 @@
-namespace eval char {}
+namespace eval char {
+    # the library's corners, typical first
+    variable corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+}
 
 # Corner names follow the kit's Liberty files, for example tt_025C_1v80 or ff_n40C_1v95:
 # the process, the temperature in Celsius (three digits, or n and two digits below zero) and the

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char liberty_reader.tcl]
+source [file join $root char corner.tcl]
 
 namespace eval edra::datasheet {
     # the datasheet's point, the same as the Verilog models'
@@ -221,11 +222,14 @@ proc edra::datasheet::text {paths run log} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 4} {
-        puts stderr "usage: tclsh char/datasheet.tcl OUTPUT RUN LOG LIBERTY..."
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh char/datasheet.tcl OUTPUT RUN LOG ?LIBERTY ...?"
         exit 2
     }
     set paths [lassign $argv output run log]
+    if {![llength $paths]} {
+        set paths [lmap corner $char::corners {file join $root build lib edra_$corner.lib}]
+    }
     if {[catch {edra::datasheet::text $paths $run $log} text]} {
         puts stderr $text
         exit 1

@@ -157,4 +157,10 @@ test views-missing-model "a missing model fails" -body {
     disagreements [file join $cases verilog_small.lib] [list [file join $scratch none.v]]
 } -returnCodes error -match glob -result {views: *none.v: no such file}
 
+# committed views
+
+test views-committed "every specify delay of the committed models is OpenSTA's delay on the typical Liberty" -body {
+    disagreements [file join $root lib edra_tt_025C_1v80.lib] [glob [file join $root verilog *.v]]
+} -result {}
+
 cleanupTests
