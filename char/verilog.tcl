@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char liberty_reader.tcl]
+source [file join $root char model.tcl]
 
 namespace eval edra::verilog {
     # Every specify delay is read off the typical Liberty at this input slew and load.
@@ -11,34 +12,13 @@ namespace eval edra::verilog {
 
 proc edra::verilog::description {root name} {
     set path [file join $root cells $name cell.tcl]
-    if {![file exists $path]} {
-        error "verilog: $name: no cell description $path"
+    if {[catch {char::read_cell $path} cell]} {
+        error "verilog: $name: $cell"
     }
-    set reader [interp create]
-    try {
-        $reader eval {set cell {}}
-        $reader eval [list source $path]
-        set cell [$reader eval {set cell}]
-    } on error message {
-        error "verilog: $name: $path: $message"
-    } finally {
-        interp delete $reader
-    }
-    if {![dict exists $cell name] || [dict get $cell name] ne $name} {
-        error "verilog: $name: $path describes another cell"
+    if {[dict get $cell name] ne $name} {
+        error "verilog: $name: $path describes [dict get $cell name]"
     }
     return $cell
-}
-
-proc edra::verilog::signal_pins {cell direction} {
-    set names {}
-    foreach port [dict get $cell ports] {
-        if {[dict exists $cell pin $port direction]
-                && [dict get $cell pin $port direction] eq $direction} {
-            lappend names $port
-        }
-    }
-    return $names
 }
 
 # expressions
@@ -221,8 +201,8 @@ proc edra::verilog::module_text {library cell_group cell source} {
     variable slew_ns
     variable load_pf
     set name [dict get $cell name]
-    set inputs [signal_pins $cell input]
-    set outputs [signal_pins $cell output]
+    set inputs [char::pins $cell input]
+    set outputs [char::pins $cell output]
     set internal {}
     if {[dict exists $cell statetable]} {
         set internal [dict get $cell statetable internal]

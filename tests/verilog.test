@@ -168,6 +168,6 @@ test model-no-arc "an output with no arc in the Liberty fails" -body {
 
 test model-no-description "a Liberty cell with no description fails" -body {
     edra::verilog::description $root edra_nocell_1
-} -returnCodes error -match glob -result {verilog: edra_nocell_1: no cell description *}
+} -returnCodes error -match glob -result {verilog: edra_nocell_1: *cell.tcl: no cell description}
 
 cleanupTests
