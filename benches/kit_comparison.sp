@@ -4,7 +4,22 @@ edra against the kit: edra_c2_1 beside sky130_fd_sc_hd__maj3_1 with X fed back, 
 * lists, so that both sides carry Magic's wiring capacitance:
 *   ngspice -b benches/kit_comparison.sp
 * benches/kit_energy.py runs the C-element part again and splits its energy.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the files of the kit's tt section one by one, which ngspice reads in a
+* fraction of a second where .lib takes about ten
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 .include build/extracted/edra_inv_1.spice
 .include build/extracted/edra_c2_1.spice
 .include build/extracted/edra_mutex_1.spice
