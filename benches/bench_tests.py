@@ -69,7 +69,7 @@ def c2_output(bumps=()):
 
 
 def c2r_output(bumps=()):
-    """edra_c2r_1 of celem_c2r_1.sp from a source, up from 12.2 to 24.2 ns."""
+    """edra_c2r_1 of celem.sp from a source, up from 12.2 to 24.2 ns."""
     return c2_output(bumps).replace("edra_c2_1 A B", "edra_c2r_1 A B RESET_B")
 
 
@@ -126,21 +126,23 @@ def near(value, target, tolerance=0.01):
 
 CASES = {
     # held output of edra_c2_1, just past the limit and under it
-    "c2_hold_past_limit": lambda: near(run("celem.sp", c2_output([(3, 0.11)]))[0].get("c2_1_hold"), 0.11),
-    "c2_hold_under_limit": lambda: near(run("celem.sp", c2_output([(3, 0.09)]))[0].get("c2_1_hold"), 0.09),
+    "c2_hold_past_limit": lambda: near(run("celem.sp", c2_output([(3, 0.11)]) + c2r_output())[0].get("c2_1_hold"), 0.11),
+    "c2_hold_under_limit": lambda: near(run("celem.sp", c2_output([(3, 0.09)]) + c2r_output())[0].get("c2_1_hold"), 0.09),
     # the worst window wins in either order, Y = 0 with B toggling against Y = 1 with B toggling
     "c2_hold_worst_first": lambda: near(
-        run("celem.sp", c2_output([(3, 0.08), (19, 0.03)]))[0].get("c2_1_hold"), 0.08),
+        run("celem.sp", c2_output([(3, 0.08), (19, 0.03)]) + c2r_output())[0].get("c2_1_hold"), 0.08),
     "c2_hold_worst_last": lambda: near(
-        run("celem.sp", c2_output([(3, 0.03), (19, 0.08)]))[0].get("c2_1_hold"), 0.08),
+        run("celem.sp", c2_output([(3, 0.03), (19, 0.08)]) + c2r_output())[0].get("c2_1_hold"), 0.08),
     # a C-element whose output never rises has no hold figure under the limit
     "c2_hold_stuck_low": lambda: run("celem.sp", c2_output().replace("12.3n 1.8", "12.3n 0")
-                                     .replace("24.2n 1.8", "24.2n 0"))[0].get("c2_1_hold", 0) > 0.9,
-    # no cell at all must print no figure
-    "c2_hold_missing_cell": lambda: "c2_1_hold" not in run("celem.sp", "")[0],
-    # RESET_B toggling while Y = 0 counts for edra_c2r_1
+                                     .replace("24.2n 1.8", "24.2n 0") + c2r_output())[0].get("c2_1_hold", 0) > 0.9,
+    # a missing cell must leave no figure
+    "c2_hold_missing_cell": lambda: "c2_1_hold" not in run("celem.sp", c2r_output())[0],
+    # RESET_B toggling while Y = 0 counts for edra_c2r_1, and edra_c2_1 does not stand in for it
     "c2r_hold_reset_window": lambda: near(
-        run("celem_c2r_1.sp", c2r_output([(37, 0.11)]))[0].get("c2r_1_hold"), 0.11),
+        run("celem.sp", c2_output([(3, 0.05)]) + c2r_output([(37, 0.11)]))[0].get("c2r_1_hold"), 0.11),
+    "c2r_hold_apart": lambda: near(
+        run("celem.sp", c2_output([(3, 0.11)]) + c2r_output([(37, 0.05)]))[0].get("c2r_1_hold"), 0.05),
     # edra_ac2_1 switches only if Y gets under a tenth of VDD in both orders
     "ac2_switch_under": lambda: run("celem_ac2_1.sp", ac2_output(0.09, 0.09))[0].get("ac2_1_switches") == 1,
     "ac2_switch_past_first": lambda: run("celem_ac2_1.sp", ac2_output(0.11, 0.0))[0].get("ac2_1_switches") == 0,

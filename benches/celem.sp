@@ -3,8 +3,8 @@ C-elements: held output under a toggling input, and edra_ac2_1 against its keepe
 * Inputs change every 2 ns with 50 ps edges at the source. Each input has its own
 * edra_inv_1 driver, so every source below is the complement of the input it
 * drives. Every output drives one edra_inv_1, the lightest load a C-element sees.
-* The parts for edra_c2r_1 and edra_ac2_1 wait in celem_c2r_1.sp and
-* celem_ac2_1.sp until those cells are in the library.
+* The part for edra_ac2_1 waits in celem_ac2_1.sp until that cell is in the
+* library.
 .param e=50p
 
 Vdd vdd 0 {vdd}
@@ -18,11 +18,22 @@ VA sa 0 PWL(0 {vdd} 6n {vdd} {6n+e} 0 8n 0 {8n+e} {vdd} 10n {vdd} {10n+e} 0
 VB sb 0 PWL(0 {vdd} 2n {vdd} {2n+e} 0 4n 0 {4n+e} {vdd} 12n {vdd} {12n+e} 0
 + 18n 0 {18n+e} {vdd} 20n {vdd} {20n+e} 0 24n 0 {24n+e} {vdd} 34n {vdd} {34n+e} 0)
 
+* RESET_B of edra_c2r_1, low from the start, toggled at 28 and 36 ns while Y = 0
+VR sr 0 PWL(0 {vdd} 1n {vdd} {1n+e} 0 28n 0 {28n+e} {vdd} 30n {vdd} {30n+e} 0
++ 36n 0 {36n+e} {vdd} 38n {vdd} {38n+e} 0)
+
 * edra_c2_1
 XcA sa 0 0 vdd vdd ca edra_inv_1
 XcB sb 0 0 vdd vdd cb edra_inv_1
 Xc ca cb 0 0 vdd vdd cy edra_c2_1
 XcL cy 0 0 vdd vdd cl edra_inv_1
+
+* edra_c2r_1
+XrA sa 0 0 vdd vdd ra edra_inv_1
+XrB sb 0 0 vdd vdd rb edra_inv_1
+XrR sr 0 0 vdd vdd rr edra_inv_1
+Xr ra rb rr 0 0 vdd vdd ry edra_c2r_1
+XrL ry 0 0 vdd vdd rl edra_inv_1
 
 .control
 set num_threads=1
@@ -40,8 +51,26 @@ let chold[0] = c1 / vs
 let chold[1] = c2 / vs
 let chold[2] = (vs - c3) / vs
 let chold[3] = (vs - c4) / vs
+
+* edra_c2r_1, the same four windows, then RESET_B toggling with A = 1 and with B = 1
+meas tran r1 max v(ry) from=1.9n to=5.9n > /dev/null
+meas tran r2 max v(ry) from=5.9n to=11.9n > /dev/null
+meas tran r3 min v(ry) from=13.9n to=17.9n > /dev/null
+meas tran r4 min v(ry) from=17.9n to=21.9n > /dev/null
+meas tran r5 max v(ry) from=27.9n to=31.9n > /dev/null
+meas tran r6 max v(ry) from=35.9n to=39.9n > /dev/null
+let rhold = vector(6)
+let rhold[0] = r1 / vs
+let rhold[1] = r2 / vs
+let rhold[2] = (vs - r3) / vs
+let rhold[3] = (vs - r4) / vs
+let rhold[4] = r5 / vs
+let rhold[5] = r6 / vs
 let c2hold = vecmax(chold)
+let c2rhold = vecmax(rhold)
 echo celem: c2_1 windows $&chold
+echo celem: c2r_1 windows $&rhold
 echo c2_1_hold = $&c2hold
+echo c2r_1_hold = $&c2rhold
 .endc
 .end

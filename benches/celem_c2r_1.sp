@@ -1,53 +1,0 @@
-edra_c2r_1 part of the celem bench, to join celem.sp when edra_c2r_1 is in the library
-
-* Inputs change every 2 ns with 50 ps edges at the source, each through its own
-* edra_inv_1 driver, so every source is the complement of the input it drives.
-* A and B are the sources of edra_c2_1 in celem.sp. Y drives one edra_inv_1.
-.param e=50p
-
-Vdd vdd 0 {vdd}
-
-* A and B of edra_c2_1 and edra_c2r_1
-* A rises at 6, 10, 16 and 26 ns and falls at 8, 14, 22 and 32 ns.
-* B rises at 2, 12, 20 and 34 ns and falls at 4, 18 and 24 ns.
-VA sa 0 PWL(0 {vdd} 6n {vdd} {6n+e} 0 8n 0 {8n+e} {vdd} 10n {vdd} {10n+e} 0
-+ 14n 0 {14n+e} {vdd} 16n {vdd} {16n+e} 0 22n 0 {22n+e} {vdd} 26n {vdd} {26n+e} 0
-+ 32n 0 {32n+e} {vdd})
-VB sb 0 PWL(0 {vdd} 2n {vdd} {2n+e} 0 4n 0 {4n+e} {vdd} 12n {vdd} {12n+e} 0
-+ 18n 0 {18n+e} {vdd} 20n {vdd} {20n+e} 0 24n 0 {24n+e} {vdd} 34n {vdd} {34n+e} 0)
-
-* RESET_B of edra_c2r_1, low from the start, toggled at 28 and 36 ns while Y = 0
-VR sr 0 PWL(0 {vdd} 1n {vdd} {1n+e} 0 28n 0 {28n+e} {vdd} 30n {vdd} {30n+e} 0
-+ 36n 0 {36n+e} {vdd} 38n {vdd} {38n+e} 0)
-
-* edra_c2r_1
-XrA sa 0 0 vdd vdd ra edra_inv_1
-XrB sb 0 0 vdd vdd rb edra_inv_1
-XrR sr 0 0 vdd vdd rr edra_inv_1
-Xr ra rb rr 0 0 vdd vdd ry edra_c2r_1
-XrL ry 0 0 vdd vdd rl edra_inv_1
-
-.control
-set num_threads=1
-tran 1p 40n 0 5p
-let vs = vecmax(v(vdd))
-
-* the windows of edra_c2_1, then RESET_B toggling with A = 1 and with B = 1
-meas tran r1 max v(ry) from=1.9n to=5.9n > /dev/null
-meas tran r2 max v(ry) from=5.9n to=11.9n > /dev/null
-meas tran r3 min v(ry) from=13.9n to=17.9n > /dev/null
-meas tran r4 min v(ry) from=17.9n to=21.9n > /dev/null
-meas tran r5 max v(ry) from=27.9n to=31.9n > /dev/null
-meas tran r6 max v(ry) from=35.9n to=39.9n > /dev/null
-let rhold = vector(6)
-let rhold[0] = r1 / vs
-let rhold[1] = r2 / vs
-let rhold[2] = (vs - r3) / vs
-let rhold[3] = (vs - r4) / vs
-let rhold[4] = r5 / vs
-let rhold[5] = r6 / vs
-let c2rhold = vecmax(rhold)
-echo celem: c2r_1 windows $&rhold
-echo c2r_1_hold = $&c2rhold
-.endc
-.end
