@@ -199,7 +199,8 @@ destroy all
 * The balance point of each latch is found as in benches/mutex.sp, then eight
 * skews from it, four decades on each side, give the resolution times for the
 * fit. edra_mutex_1 has resolved when a grant crosses VDD/2, the kit's latch when
-* n1 and n2 are VDD/2 apart.
+* n1 and n2 are VDD/2 apart. The time step and reltol are those of mutex.sp.
+option reltol=1e-4
 setplot const
 let fitskew = vector(8)
 let fitskew[0] = 1e-14

@@ -24,6 +24,7 @@ Xl2 g2 0 0 vdd vdd l2 edra_inv_1
 
 .control
 set num_threads=1
+option reltol=1e-4
 setplot const
 
 * coarse sweep through simultaneous arrival
@@ -134,7 +135,9 @@ while k < nrun
   alter vfine dc = ramp * fine
 
   * The step is held to 5 ps, which puts tau 0.6 % under a 1 ps step at ff.
-  * Without a cap, the time step control alone misplaces the balance point.
+  * Without a cap, the time step control alone misplaces the balance point, and
+  * at the default reltol of 1e-3 the winner flipped back and forth within
+  * 1e-15 s of it in one ss sample, so reltol is 1e-4 (set above).
   tran 1p 2n 0 5p
 
   * grants of this run
