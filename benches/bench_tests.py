@@ -6,7 +6,7 @@ Each case runs one deck of benches/ with the schematic of edra_inv_1 and a
 stand-in for the cell under test, and checks what the deck prints. Most
 stand-ins drive their outputs from sources, so that a figure sits just past its
 limit or a worst case falls in a chosen window. The mutex cases use a Seitz
-mutex of their own, since edra_mutex_1 is drawn elsewhere.
+mutex of their own, so that they do not move with edra_mutex_1.
 """
 
 import pathlib

@@ -18,6 +18,7 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+VDD_NOMINAL = 1.8
 DECK = ROOT / "benches" / "kit_comparison.sp"
 WORK = ROOT / "build" / "kit_comparison"
 RAW = WORK / "celem.raw"
@@ -31,6 +32,12 @@ COPIES = [
     ("xuk", "sky130_fd_sc_hd__maj3_1", "vuk", 0.0),
 ]
 CYCLES = [("B last", 1.9e-9, 9.9e-9), ("A last", 9.9e-9, 17.9e-9)]
+
+# how each cell is wired for the capacitance check, in its port order
+WIRING = {
+    "edra_c2_1": "a b 0 0 vdd vdd y",
+    "sky130_fd_sc_hd__maj3_1": "a b y 0 0 vdd vdd y",
+}
 
 
 def devices(cell):
@@ -70,6 +77,47 @@ def rise_charge(time, current, start, stop):
     """Charge of the positive part of a current over a window."""
     keep = (time >= start) & (time <= stop)
     return numpy.trapezoid(numpy.clip(current[keep], 0, None), time[keep])
+
+
+def capacitances(deck, cell):
+    """Wiring, junction and gate capacitance of each inner net and the output, in fF.
+
+    Junction and gate values are the mean of the operating points at A = B = 0 and
+    A = B = 1. The kit's C is its X, so C's wiring and gates count on X.
+    """
+    models = "".join(line + "\n" for line in deck.splitlines()
+                     if line.startswith((".param MC_MM", ".include $PDK_ROOT")))
+    ports, found = devices(cell)
+    joined = {"C": ports[-1]}
+    wires = {}
+    for line in (ROOT / "build" / "extracted" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw"):
+            first, second = (joined.get(net, net) for net in words[1:3])
+            if first != second:
+                for net in (first, second):
+                    wires[net] = wires.get(net, 0.0) + float(words[3])
+    names = {name: f"m.xu.{name}.m{model}" for name, drain, gate, source, model in found}
+    total = {}
+    for level in (0, VDD_NOMINAL):
+        text = (f"capacitance check\n{models}.include {ROOT}/build/extracted/{cell}.spice\n.temp 25\n"
+                f"Vdd vdd 0 {VDD_NOMINAL}\nVa a 0 {level}\nVb b 0 {level}\nXu {WIRING[cell]} {cell}\n"
+                ".control\nop\n"
+                + "".join(f"print @{m}[capbd] @{m}[capbs] @{m}[cgg]\n" for m in names.values())
+                + ".endc\n.end\n")
+        (WORK / "capacitance.sp").write_text(text)
+        run = subprocess.run(["ngspice", "-b", str(WORK / "capacitance.sp")], capture_output=True, text=True)
+        values = {key: float(value) for key, value in re.findall(r"^@(\S+)\s*=\s*(\S+)", run.stdout, re.M)}
+        if run.returncode != 0 or len(values) != 3 * len(names):
+            sys.exit(f"kit_energy: the operating point of {cell} gave {len(values)} of {3 * len(names)} values")
+        for name, drain, gate, source, model in found:
+            for net, key in ((drain, "capbd"), (source, "capbs"), (gate, "cgg")):
+                net = joined.get(net, net)
+                part = "gate" if key == "cgg" else "junction"
+                total[(net, part)] = total.get((net, part), 0.0) + values[f"{names[name]}[{key}]"] / 2
+    nets = sorted({net for net, part in total} - PORTS - {"A", "B"}, key=lambda net: (net != ports[-1], net))
+    return [(net, 1e15 * wires.get(net, 0.0), 1e15 * total.get((net, "junction"), 0.0),
+             1e15 * total.get((net, "gate"), 0.0)) for net in nets if (net, "junction") in total]
 
 
 def main():
@@ -144,6 +192,13 @@ def main():
     print("|---|---|---|---|---|---|---|---|---|---|")
     for cell, load, label, *energy in rows:
         print(f"| {cell} | {load} | {label} | " + " | ".join(f"{e:.1f}" for e in energy) + " |")
+
+    print()
+    print("| cell | net | wiring (fF) | junctions (fF) | gates (fF) | total (fF) |")
+    print("|---|---|---|---|---|---|")
+    for cell in WIRING:
+        for net, wire, junction, gate in capacitances(deck, cell):
+            print(f"| {cell} | {net} | {wire:.2f} | {junction:.2f} | {gate:.2f} | {wire + junction + gate:.2f} |")
 
 
 if __name__ == "__main__":
