@@ -118,6 +118,8 @@ meas tran kaf trig v(cka) val=$&half fall=2 targ v(ckx) val=$&half fall=2 > /dev
 * edges at the pins and at the outputs, 20 % to 80 %
 meas tran epin trig v(ceb) val=$&low rise=1 targ v(ceb) val=$&high rise=1 > /dev/null
 meas tran kpin trig v(ckb) val=$&low rise=1 targ v(ckb) val=$&high rise=1 > /dev/null
+meas tran epinf trig v(ceb) val=$&high fall=1 targ v(ceb) val=$&low fall=1 > /dev/null
+meas tran kpinf trig v(ckb) val=$&high fall=1 targ v(ckb) val=$&low fall=1 > /dev/null
 meas tran eyr trig v(cey) val=$&low rise=1 targ v(cey) val=$&high rise=1 > /dev/null
 meas tran eyf trig v(cey) val=$&high fall=1 targ v(cey) val=$&low fall=1 > /dev/null
 meas tran kxr trig v(ckx) val=$&low rise=1 targ v(ckx) val=$&high rise=1 > /dev/null
@@ -163,6 +165,8 @@ let kar = kar * 1e12
 let kaf = kaf * 1e12
 let epin = epin * 1e12
 let kpin = kpin * 1e12
+let epinf = epinf * 1e12
+let kpinf = kpinf * 1e12
 let eyr = eyr * 1e12
 let eyf = eyf * 1e12
 let kxr = kxr * 1e12
@@ -175,8 +179,10 @@ echo maj3_delay_b_rise_ps = $&kbr
 echo maj3_delay_b_fall_ps = $&kbf
 echo maj3_delay_a_rise_ps = $&kar
 echo maj3_delay_a_fall_ps = $&kaf
-echo c2_pin_b_slew_ps = $&epin
-echo maj3_pin_b_slew_ps = $&kpin
+echo c2_pin_b_rise_slew_ps = $&epin
+echo maj3_pin_b_rise_slew_ps = $&kpin
+echo c2_pin_b_fall_slew_ps = $&epinf
+echo maj3_pin_b_fall_slew_ps = $&kpinf
 echo c2_y_slew_rise_ps = $&eyr
 echo c2_y_slew_fall_ps = $&eyf
 echo maj3_x_slew_rise_ps = $&kxr
@@ -190,9 +196,6 @@ echo c2_cycle_no_load_a_last_fj = $&eue2
 echo maj3_cycle_no_load_b_last_fj = $&euk1
 echo maj3_cycle_no_load_a_last_fj = $&euk2
 echo c2_leakage_pa = $&leak
-meas tran epinf trig v(ceb) val=$&high fall=1 targ v(ceb) val=$&low fall=1 > /dev/null
-meas tran kpinf trig v(ckb) val=$&high fall=1 targ v(ckb) val=$&low fall=1 > /dev/null
-print epinf kpinf
 destroy all
 
 * Latches
