@@ -157,6 +157,89 @@ test views-missing-model "a missing model fails" -body {
     disagreements [file join $cases verilog_small.lib] [list [file join $scratch none.v]]
 } -returnCodes error -match glob -result {views: *none.v: no such file}
 
+# kit comparison against the Liberty
+
+# The report's delays come from edra_inv_1 drivers in plain ngspice, the Liberty's from
+# straight ramps, so they agree to within 10 %, which still tells a swapped edge (the
+# rise and fall delays differ by a fifth) or a doubled one.
+proc report_row {text label} {
+    foreach line [split $text \n] {
+        set cells [lmap cell [split $line |] {string trim $cell}]
+        if {[lindex $cells 1] eq $label} {
+            set values [split [lindex $cells 2] /]
+            if {[llength $values] != 2 || ![string is double -strict [string trim [lindex $values 0]]]
+                    || ![string is double -strict [string trim [lindex $values 1]]]} {
+                error "views: the report's row '$label' reads '[lindex $cells 2]'"
+            }
+            return [lmap value $values {string trim $value}]
+        }
+    }
+    error "views: the report has no row '$label'"
+}
+
+proc read_report {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc kit_disagreements {liberty report} {
+    set text [read_report $report]
+    lassign [report_row $text "delay, last input to output rising, B last / A last (ps)"] rise
+    lassign [report_row $text "delay, last input to output falling, B last / A last (ps)"] fall
+    lassign [report_row $text "input edge at B, rising / falling (ps)"] rising_edge falling_edge
+
+    set statements [edra::liberty::read_file $liberty]
+    set library [dict get [lindex [edra::liberty::groups $statements library] 0] body]
+    set cell_group [edra::liberty::group $library cell edra_c2_1]
+    set pin [edra::liberty::group [dict get $cell_group body] pin Y]
+    set found {}
+    foreach timing [edra::liberty::groups [dict get $pin body] timing] {
+        set body [dict get $timing body]
+        if {[string trim [edra::liberty::attribute $body related_pin]] ne "B"} {
+            continue
+        }
+        foreach edge {rise fall} measured [list $rise $fall] slew [list $rising_edge $falling_edge] {
+            set table [edra::liberty::table $library \
+                [lindex [edra::liberty::groups $body cell_$edge] 0] "edra_c2_1 B to Y cell_$edge"]
+            set expected [expr {1000 * [edra::liberty::lookup $table [expr {$slew / 1000.0}] 0.010 cell_$edge]}]
+            if {abs($measured - $expected) > 0.10 * $expected} {
+                lappend found [format "B to Y %s: report %.1f ps, Liberty %.1f ps" $edge $measured $expected]
+            }
+        }
+    }
+    return $found
+}
+
+proc report_copy {name map} {
+    global root scratch
+    set text [read_report [file join $root reports kit_comparison.md]]
+    set path [file join $scratch $name.md]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $map $text]
+    close $handle
+    return $path
+}
+
+test kit-delay-liberty "the kit comparison's edra_c2_1 delays agree with its typical Liberty" -body {
+    kit_disagreements [file join $root lib edra_tt_025C_1v80.lib] [file join $root reports kit_comparison.md]
+} -result {}
+
+test kit-delay-swapped "a report with its rise and fall delays swapped disagrees on both edges" -body {
+    set text [read_report [file join $root reports kit_comparison.md]]
+    lassign [report_row $text "delay, last input to output rising, B last / A last (ps)"] rise
+    lassign [report_row $text "delay, last input to output falling, B last / A last (ps)"] fall
+    set copy [report_copy swapped [list "rising, B last / A last (ps) | $rise" "rising, B last / A last (ps) | $fall" \
+        "falling, B last / A last (ps) | $fall" "falling, B last / A last (ps) | $rise"]]
+    llength [kit_disagreements [file join $root lib edra_tt_025C_1v80.lib] $copy]
+} -result 2
+
+test kit-delay-missing-row "a report without its delay row fails" -body {
+    set copy [report_copy norow [list "delay, last input to output rising" "delay to output rising"]]
+    kit_disagreements [file join $root lib edra_tt_025C_1v80.lib] $copy
+} -returnCodes error -result {views: the report has no row 'delay, last input to output rising, B last / A last (ps)'}
+
 # committed views
 
 test views-committed "every specify delay of the committed models is OpenSTA's delay on the typical Liberty" -body {
