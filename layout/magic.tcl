@@ -124,6 +124,22 @@ proc edra::device_box {name} {
     error "no device named $name"
 }
 
+# columns and tracks
+
+# y of horizontal met1 track k, counted from the VGND rail's centre
+proc edra::track_y {k} {
+    variable frame
+    lassign [edra::geom::track_spec $frame met1] direction pitch offset
+    return [round3 [expr {$offset + $k * $pitch}]]
+}
+
+# x of the diffusion contact shared by gate column k and the next
+proc edra::contact_x {column} {
+    variable frame
+    set pitch [edra::geom::number $frame device pitch]
+    return [round3 [expr {[edra::geom::gate_x $frame $column] + $pitch / 2.0}]]
+}
+
 # poly
 
 # Joins the nfet and pfet gates of a column with poly, and opens a poly contact

@@ -15,13 +15,11 @@ foreach column {5 6 7 8} nfet {XN4 XN3 XN1 XN2} pfet {XP5 XP3 XP1 XP6} {
 # met1 track k at y = 0.185 + 0.37 k. Diffusion node k lies right of gate column k,
 # halfway to the next gate where two devices share it and 0.22 um from the gate of
 # its device at the end of a strip.
-unset -nocomplain track column node
-lassign [edra::geom::track_spec $edra::frame met1] direction pitch offset
 foreach k {1 2 3 4 5 6 7} {
-    set track($k) [edra::round3 [expr {$offset + $k * $pitch}]]
+    set track($k) [edra::track_y $k]
 }
 foreach k {2 8} {
-    set column($k) [edra::geom::gate_x $edra::frame $k]
+    set gate($k) [edra::geom::gate_x $edra::frame $k]
 }
 foreach {k shift} {0 0.26 1 0.24 2 0.22 4 0.26 5 0.24 6 0.24 7 0.24} {
     set node($k) [edra::round3 [expr {[edra::geom::gate_x $edra::frame $k] + $shift}]]
@@ -63,8 +61,8 @@ edra::pin G1 output 1.835 0.33 2.005 2.86
 # The mcons on both request pfets sit 0.03 um above track 6 to keep 0.14 um from the
 # access points of R1 and R2 on track 5.
 edra::mutex_label n1 locali 1.115 1.095 1.285 1.425
-edra::mcon $column(2) $track(3) y
-edra::m1_v $column(2) $track(3) $track(5)
+edra::mcon $gate(2) $track(3) y
+edra::m1_v $gate(2) $track(3) $track(5)
 edra::m1_h $track(5) $node(0) 1.285
 edra::mcon $node(0) $track(5)
 edra::m1_h $track(3) 1.115 4.285
@@ -92,8 +90,8 @@ edra::m1_v $node(4) $track(5) $track(6)
 edra::m1_v 3.47 $track(6) $track(7)
 edra::m1_h $track(7) 3.385 4.30
 edra::li 3.995 1.58 4.30 1.75
-edra::mcon [expr {$column(8) + 0.135}] $track(4) y
-edra::m1_v [expr {$column(8) + 0.135}] $track(4) $track(7)
+edra::mcon [expr {$gate(8) + 0.135}] $track(4) y
+edra::m1_v [expr {$gate(8) + 0.135}] $track(4) $track(7)
 
 # G2 along the bottom and up the right edge to its filter pfet
 edra::mcon $node(0) $track(1)
@@ -102,4 +100,3 @@ edra::m1_v 4.60 $track(1) $track(6)
 edra::mcon 4.60 $track(6) y
 edra::pin G2 output 4.215 2.32 4.685 3.02
 
-unset track column node direction pitch offset
