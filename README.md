@@ -7,14 +7,16 @@ EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cel
 | command | what it does |
 |---|---|
 | `make` | builds every cell in `cells/` into `build/gds/CELL.gds` and `build/lef/CELL.lef` in one Magic process |
-| `make views` | builds, then copies the new LEF into `lef/` for committing |
-| `make check` | everything CI runs: the build, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
+| `make lib` | extracts every cell with `signoff extract`, characterises it at the three corners into `build/lib/edra_CORNER.lib`, and writes the Verilog models into `build/verilog/` (`CHAR_WORKERS` sets the pool, `nproc` by default) |
+| `make views` | builds and characterises, then copies LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing |
+| `make datasheet` | writes `doc/datasheet.rst` from the last `make lib` |
+| `make check` | everything CI runs: the build, extraction, characterisation, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
 
 `make check` fails when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
 
 ## Tools
 
-We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, OpenROAD with the sky130hs platform of OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
+We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), OpenROAD with the sky130hs platform of OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
 
 ## Layout
 
@@ -24,9 +26,12 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, OpenROAD with t
 | `layout/geometry.tcl` | grid, track and placement arithmetic, testable in plain `tclsh` |
 | `layout/magic.tcl` | the procedures that draw a cell in Magic |
 | `layout/build.tcl` | the build of every cell, the site LEF and the outline layer |
-| `cells/CELL/` | `layout.tcl` (placement and wiring), `CELL.spice` (the schematic), `cell.tcl` (pins and function) |
-| `lef/` | generated LEF, committed and checked against each build by `signoff` |
+| `cells/CELL/` | `layout.tcl` (placement and wiring), `CELL.spice` (the schematic), `cell.tcl` (pins, function or statetable) |
+| `char/` | the characteriser, the Liberty and Verilog writers and the datasheet tables |
+| `lef/`, `lib/`, `verilog/` | generated views, committed and checked against each build by `signoff` |
+| `benches/` | the spec benches (`celem.sp`, `reset.sp`, `mutex.sp`), the sizing sweeps, the kit comparison and the benches' own tests |
+| `reports/` | `kit_comparison.md`, our cells beside the kit's |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
 | `doc/` | `library.rst` (cells and figures), `design_review.rst` and `audit.rst` |
 | `block/` | `tracks.tcl` (the routing tracks for OpenROAD, read from the frame), and later the handshake block |
-| `tests/` | `run.tcl` and the tcltest files |
+| `tests/` | `run.tcl`, the tcltest files, `cases/` (inputs we write), `fixtures/` (captured tool output) and `faults/` |
