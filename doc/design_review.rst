@@ -50,17 +50,22 @@ Findings of the plan's review
        moves ``edra_ac2_1`` and the mutex's losing grant never crosses. Each run would exit 2.
      - Side levels and starting state follow characterisation's rule. An edge no state lets
        through is reported by name as not sensitisable.
-     - The audit's electrical tests on these cells, not built yet (pending row
-       ``audit:electrical``).
+     - Characterisation follows the rule now. ``char/model.tcl`` walks each cell's statetable
+       from power-up and keeps every side state in which an edge moves an output, and
+       ``tests/char.test`` holds the arcs of ``edra_c2_1`` on both edges, of ``edra_ac2_1``'s
+       input B and of the mutex with both requests active, with the slowest side state kept in
+       both orders. The audit's electrical check, which is to use the same rule, is not built
+       yet (pending row ``audit:electrical``).
    * - 5
      - Mismatch rows run only at the typical corner
      - high
      - A keeper fight reached 0.355 of VDD at tt, 0.207 at ff 1.95 V -40 C and 0.166 at sf.
      - ``switch_ac2_1``, ``mutex_exclusive`` and ``mutex_glitch`` name all three corners. Our
        own study runs sf and fs.
-     - The locked limits name the corners now. The benches and the study come in step 4
-       (pending rows ``edra:spec:switch_ac2_1``, ``edra:spec:mutex_exclusive``,
-       ``edra:spec:mutex_glitch``, ``corner:sf`` and ``corner:fs``).
+     - ``benches/celem.sp`` and ``benches/mutex.sp`` run these rows with 30 mismatch samples at
+       each of the three corners in every ``signoff run``, and ``doc/library.rst`` gives the
+       worst sample. The sf and fs study is not written yet (pending rows ``corner:sf`` and
+       ``corner:fs``).
    * - 6
      - The handshake block deadlocks on its first return to zero
      - high

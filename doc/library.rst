@@ -28,6 +28,18 @@ Cells
      - 12
      - 8
      - 12.7872
+   * - ``edra_c2r_1``
+     - C-element with reset, Y = 0 while RESET_B = 0
+     - A B RESET_B Y
+     - 14
+     - 9
+     - 14.3856
+   * - ``edra_mutex_1``
+     - mutual exclusion element, the first request is granted
+     - R1 R2 G1 G2
+     - 12
+     - 10
+     - 15.984
    * - ``edra_inv_1``
      - Y = !A
      - A Y
@@ -92,8 +104,72 @@ shared nodes of the parallel pairs join on met1 over the diffusion.
 
 The pfets are 0.84 um, where the inverter alone would take a wider one. A wider pfet at
 column 6 beside 0.84 um pfets gives an L-shaped shared contact that breaks licon.1, and a
-wider first stage leaves no room in the band for the B pads under li.3. The topology study of
-step 4 compares this cell with the weak-feedback and symmetric forms and may resize it.
+wider first stage leaves no room in the band for the B pads under li.3. The topology study,
+not written yet, compares this cell with the weak-feedback and symmetric forms and may
+resize it.
+
+C-element with reset
+--------------------
+
+``edra_c2r_1`` is ``edra_c2_1`` with two more devices. NR, on RESET_B, sits between the foot
+of both pull-down branches and VGND, so a low RESET_B cuts the whole pull-down. PR, also on
+RESET_B, pulls the stage node up beside the pull-up network. With RESET_B low the stage node
+rises whatever A and B are, and Y falls, so the reset wins over A = B = 1. All nfets are
+0.65 um and all pfets 0.84 um, as in ``edra_c2_1``.
+
+Both rows are one diffusion strip again, with the gates A A B Y B RESET_B and the inverter.
+Seven gates in nine sites leave no room for a break, so the pull-up is built in another order
+than in ``edra_c2_1``, with the Y pfet at VPWR and the A and B pair at the stage node. The
+logic is the same, and the schematic follows the layout's series order.
+
+The reset delay is mostly Y falling through the inverter's 0.65 um nfet. The sweep
+``benches/c2r_sizing.sp`` (``ngspice -b benches/c2r_sizing.sp``, schematic, ss, 1.60 V,
+100 C, 10 fF) gave 257 ps at these sizes. On the extracted cell the wiring and diffusion add
+about a third, and the reset bench's figure at ss is in the spec table below. A wider
+inverter or reset pfet would mix widths in a strip, which gives the licon.1 problem of
+``edra_c2_1``.
+
+Mutex
+-----
+
+``edra_mutex_1`` is a Seitz mutex. Two cross-coupled NAND2 gates form the latch on n1 and
+n2, and each grant comes from a filter of two devices. G1's pfet has its gate on n1 and its
+source on n2, and its nfet pulls G1 low while n1 is high, so G1 rises only once n1 is a
+threshold below n2. While the latch hangs between the rails both filters hold their grants
+low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - role
+     - W (um)
+   * - XN1 to XN4
+     - NAND pull-downs
+     - 0.97
+   * - XP2, XP4
+     - cross-coupled pfets
+     - 1.03
+   * - XP1, XP3, XP5, XP6
+     - request pfets and filter pfets
+     - 0.55
+   * - XN5, XN6
+     - filter nfets
+     - 0.42
+
+The latch's devices set the metastability time constant, so they are as wide as the frame
+lets them be. An nfet wider than 0.97 um comes within 0.34 um of the nwell and breaks
+diff/tap.9, and a pfet wider than 1.03 um takes the gencell's own nwell below y = 1.66. The
+sweep ``benches/mutex_sizing.sp`` (``ngspice -b benches/mutex_sizing.sp``, schematic, 20 fF
+on each grant) gave 26.9 ps at tt, 46.7 ps at ss and 17.4 ps at ff. Wide request and filter
+pfets would take room from the latch in the same strip, and 0.55 um was the trade. The
+wiring of the extracted cell adds about 12 ps at tt, a third of it the coupling between n1
+and n2.
+
+The cell has two diffusion strips with two empty columns between them, because one empty
+column leaves the diffusions 0.23 um apart. Columns 1 and 2 hold the cross-coupled pfets over
+the filter nfets, and columns 5 to 8 the NAND pull-downs under the request and filter pfets.
+The latch nodes carry the labels n1 and n2, and the extracted netlist keeps those names.
 
 Inverter sizing
 ---------------
@@ -137,7 +213,62 @@ Wp there. The gencell pfet draws its own nwell 0.31 um below its diffusion, whic
 meets the frame's nwell edge at y = 1.66 and below it breaks nwell.2a against the next cell.
 The A pin must also keep li.3 spacing to the pfet contacts while it covers the met1 tracks at
 y = 1.295 and 1.665, its two access points. The balance row of the specification is judged
-on the extracted cell by the balance bench of step 4.
+on the extracted cell by the balance bench, which is not written yet.
+
+Characterisation
+----------------
+
+``make lib`` extracts every cell with ``signoff extract`` and runs
+``char/characterise.tcl``, which writes ``build/lib/edra_CORNER.lib`` at tt_025C_1v80,
+ss_100C_1v60 and ff_n40C_1v95 with the kit's ``libs.tech/combined`` models. Each cell and
+corner is one ngspice process, so the models load once, and the processes run in a pool of
+``nproc`` workers (``CHAR_WORKERS`` sets it), each in its own folder and on one thread.
+``char/verilog.tcl`` then writes ``build/verilog/CELL.v`` from the typical Liberty, and
+``make views`` copies both into ``lib/`` and ``verilog/`` for committing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - choice
+   * - index
+     - 7 input slews from 0.01 to 1.5 ns and 7 loads from 0.5 fF to 0.1 pF times the drive,
+       both geometric
+   * - input edge
+     - a straight rail-to-rail ramp of slew / 0.6, every output loaded alike
+   * - thresholds
+     - delay at 50 %, slew from 20 % to 80 %, the kit's units, as the kit's hs Liberty
+   * - tables
+     - cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power
+   * - pin capacitance
+     - charge over swing on each input edge, at the index slew nearest 0.05 ns and the lightest load
+   * - leakage
+     - every input state and, for the state-holding cells, every stored state
+   * - energy
+     - supply charge of VPWR and VPB over the event times VDD, less leakage, less the load's
+       C V^2 where the cell charges it
+
+The arcs come from each cell's function or statetable. For every input and edge the
+characteriser walks the states from power-up, one input moving at a time, and keeps each
+side state (the other inputs and the stored state) in which the edge moves an output. Every
+side state is simulated, reached by stepping the inputs 2 ns apart from power-up, and the
+tables hold the slowest. ``edra_c2_1``'s A falling is measured with B low from Y = 1,
+``edra_mutex_1``'s R1 falling is measured both with R2 low and with R2 waiting, and the
+mutex's tie stands as ``X X`` in its statetable and as x in its Verilog model. The Verilog
+models take their ``specify`` delays from the typical tables at 50 ps and 10 fF.
+
+We check three kinds of figure that ``signoff`` does not simulate again against a second
+calculation. ``tests/views.test`` has OpenSTA read the typical Liberty and compute every
+``specify`` delay of the committed models at the same point, and it compares the kit
+comparison's ``edra_c2_1`` delays with the Liberty tables at that report's input edges.
+``tests/char.test`` compares ``edra_inv_1``'s input capacitance with a hand calculation from
+its device sizes and the model card, and ``benches/mutex.sp`` takes the time constant both
+from a fit and from two resolution times a decade of skew apart.
+
+Datasheet
+---------
+
+.. include:: datasheet.rst
 
 Tap and fill
 ------------
