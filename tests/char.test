@@ -10,8 +10,13 @@ set fixtures [file join $root tests fixtures]
 set scratch [file join $root build tests char]
 file mkdir $scratch
 
+# Library cells are read from their own descriptions, test cells from the cases.
 proc case_cell {name} {
-    global cases
+    global cases root
+    set library [file join $root cells $name cell.tcl]
+    if {[string match edra_* $name] && [file exists $library]} {
+        return [char::read_cell $library]
+    }
     char::read_cell [file join $cases char_$name.tcl]
 }
 
