@@ -54,8 +54,8 @@ proc write_site_lef {frame path} {
 write_site_lef $edra::frame [file join $lef_dir edra_site.lef]
 
 # A cell script runs in a procedure of its own, so that its variables cannot overwrite the
-# loop's.
-proc draw_cell {path} {
+# loop's. It sees its own description as cell.
+proc draw_cell {path cell} {
     source $path
 }
 
@@ -69,7 +69,7 @@ foreach name $names {
             error "cell.tcl names [dict get $cell name], not $name"
         }
         edra::cell_begin $name [dict get $cell sites]
-        draw_cell [file join $folder layout.tcl]
+        draw_cell [file join $folder layout.tcl] $cell
         edra::cell_end [dict get $cell ports] $gds_dir $lef_dir
         stamp_lef [file join $lef_dir $name.lef] cells/$name
     } message]} {

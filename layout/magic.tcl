@@ -62,6 +62,15 @@ proc edra::cell_begin {name width_sites} {
 # frame puts that device row.
 proc edra::device {name type column width} {
     variable frame
+    set gate [edra::geom::gate_x $frame $column]
+    set length [edra::geom::number $frame device length]
+    edra::device_at $name $type $gate $width $length $column
+}
+
+# The same at any gate x and channel length, for devices off the column grid such as
+# long keepers.
+proc edra::device_at {name type gate width length {column {}}} {
+    variable frame
     variable devices
     if {$type ni {nfet pfet}} {
         error "device $name: unknown type $type, expected nfet or pfet"
@@ -69,9 +78,7 @@ proc edra::device {name type column width} {
     if {![string is double -strict $width] || $width < 0.42} {
         error "device $name: width $width is below the 0.42 um the models cover"
     }
-    set gate [edra::geom::gate_x $frame $column]
     set layer [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]
-    set length [edra::geom::number $frame device length]
 
     magic::box values 0 0 0 0
     magic::select clear

@@ -1,40 +1,13 @@
 # Nfet row: A, the long keeper and the inverter. Pfet row: A, B, the keeper and the inverter.
 # Diffusion nodes from the left, nfet: VGND, stage, VGND, Y; pfet: VPWR, mid, stage, VPWR, Y.
-# The keepers are longer than the 0.15 um that edra::device draws, so the devices and their
-# gate positions come from the procedures below. They belong in layout/magic.tcl, and the
-# arithmetic of row and track in layout/geometry.tcl.
+# The keepers are longer than the 0.15 um of the column grid, so the devices sit where
+# edra::ac2::row puts them rather than on gate columns.
 
 namespace eval edra::ac2 {
     # gencell puts each diffusion contact 0.145 um from the gate edge and from the diffusion end
     variable reach 0.145
     # half of difftap.3, so that the diffusion of abutting cells keeps 0.27 um apart
     variable keepout 0.135
-}
-
-# A gencell device of any length with its gate centred on x, moved onto its row like
-# edra::device.
-proc edra::ac2::device {name type x width length} {
-    if {$type ni {nfet pfet}} {
-        error "device $name: unknown type $type, expected nfet or pfet"
-    }
-    if {![string is double -strict $width] || $width < 0.42} {
-        error "device $name: width $width is below the 0.42 um the models cover"
-    }
-    set layer [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]
-    magic::box values 0 0 0 0
-    magic::select clear
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
-        w $width l $length nf 1 m 1 guard 0 topc 0 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 full_metal 0
-    set diffusion [edra::measure_instance $name $layer]
-    lassign [edra::geom::place_offset $edra::frame $type $diffusion $x] dx dy
-    magic::select clear
-    magic::select cell $name
-    edra::move_selection $dx $dy
-    magic::select clear
-    set placed [edra::measure_instance $name $layer]
-    lappend edra::devices [list $name $type {} $width $placed]
-    return $placed
 }
 
 # Gate centres and contact centres of a row of devices that share diffusion, the first
@@ -54,11 +27,6 @@ proc edra::ac2::row {lengths} {
     list $gates $contacts
 }
 
-proc edra::ac2::track {k} {
-    lassign [edra::geom::track_spec $edra::frame met1] direction pitch offset
-    edra::geom::met1_track $edra::frame [edra::round3 [expr {$offset + $k * $pitch}]]
-}
-
 # rows, with the sizes of benches/ac2_sizing.sp
 set wn 0.42
 set wp 1.00
@@ -73,13 +41,13 @@ lassign $pgates xpa xpb xpk xpi
 lassign $ncontacts xvgnd1 xnstage xvgnd2 xny
 lassign $pcontacts xvpwr1 xmid xpstage xvpwr2 xpy
 
-edra::ac2::device NA nfet $xna $wn $lmin
-edra::ac2::device NK nfet $xnk $wn $lkeepn
-edra::ac2::device NI nfet $xni $wn $lmin
-edra::ac2::device PA pfet $xpa $wp $lmin
-edra::ac2::device PB pfet $xpb $wp $lmin
-edra::ac2::device PK pfet $xpk $wp $lkeepp
-edra::ac2::device PI pfet $xpi $wp $linv
+edra::device_at NA nfet $xna $wn $lmin
+edra::device_at NK nfet $xnk $wn $lkeepn
+edra::device_at NI nfet $xni $wn $lmin
+edra::device_at PA pfet $xpa $wp $lmin
+edra::device_at PB pfet $xpb $wp $lmin
+edra::device_at PK pfet $xpk $wp $lkeepp
+edra::device_at PI pfet $xpi $wp $linv
 
 set right [expr {[edra::geom::width $edra::frame [dict get $cell sites]] - $edra::ac2::keepout}]
 foreach device {NI PI} {
@@ -139,12 +107,12 @@ edra::li_h $low $xky $xy
 # which drops to the inverter's contact on li1
 set xs $xvpwr2
 set xs_right [edra::round3 [expr {$xs + 0.085}]]
-edra::mcon $xnstage [edra::ac2::track 1]
-edra::m1_h [edra::ac2::track 1] $xnstage $xs_right
-edra::mcon $xpstage [edra::ac2::track 6]
-edra::m1_h [edra::ac2::track 6] $xpstage $xs_right
-edra::m1_v $xs [edra::round3 [expr {[edra::ac2::track 1] - 0.085}]] \
-    [edra::round3 [expr {[edra::ac2::track 6] + 0.085}]]
+edra::mcon $xnstage [edra::track_y 1]
+edra::m1_h [edra::track_y 1] $xnstage $xs_right
+edra::mcon $xpstage [edra::track_y 6]
+edra::m1_h [edra::track_y 6] $xpstage $xs_right
+edra::m1_v $xs [edra::round3 [expr {[edra::track_y 1] - 0.085}]] \
+    [edra::round3 [expr {[edra::track_y 6] + 0.085}]]
 edra::mcon $xs $high y
 edra::li_h $high [edra::round3 [expr {$xs - 0.085}]] $xis
 
