@@ -73,12 +73,22 @@ def c2r_output(bumps=()):
     return c2_output(bumps).replace("edra_c2_1 A B", "edra_c2r_1 A B RESET_B")
 
 
-def ac2_output(low_first, low_second):
-    """edra_ac2_1 from a source: up at 8.2 ns, down to the given shares after 16 and 20 ns."""
+def ac2_output(low_first=0.0, low_second=0.0, bumps=()):
+    """edra_ac2_1 from a source: up at 8.2 ns, down to the given shares after 16 and 20 ns,
+    with bumps (ns, height) away from its level."""
     points = [(0, 0), (8.2, 0), (8.3, 1), (16.2, 1), (16.4, low_first), (18.2, low_first),
               (18.3, 1), (20.2, 1), (20.4, low_second), (40, low_second)]
+    for at, height in bumps:
+        level = 1 if 8.3 < at < 16.2 else 0
+        peak = level - height if level else height
+        points += [(at, level), (at + 0.05, peak), (at + 0.1, level)]
     return (".subckt edra_ac2_1 A B VGND VNB VPB VPWR Y\n"
-            f"VY Y VGND {pwl(points)}\n.ends\n")
+            f"VY Y VGND {pwl(sorted(points))}\n.ends\n")
+
+
+def celem(c2=(), c2r=(), ac2=None):
+    """Stand-ins for all three C-elements of celem.sp."""
+    return c2_output(c2) + c2r_output(c2r) + (ac2 if ac2 is not None else ac2_output())
 
 
 def reset_output(points):
@@ -126,27 +136,37 @@ def near(value, target, tolerance=0.01):
 
 CASES = {
     # held output of edra_c2_1, just past the limit and under it
-    "c2_hold_past_limit": lambda: near(run("celem.sp", c2_output([(3, 0.11)]) + c2r_output())[0].get("c2_1_hold"), 0.11),
-    "c2_hold_under_limit": lambda: near(run("celem.sp", c2_output([(3, 0.09)]) + c2r_output())[0].get("c2_1_hold"), 0.09),
+    "c2_hold_past_limit": lambda: near(run("celem.sp", celem(c2=[(3, 0.11)]))[0].get("c2_1_hold"), 0.11),
+    "c2_hold_under_limit": lambda: near(run("celem.sp", celem(c2=[(3, 0.09)]))[0].get("c2_1_hold"), 0.09),
     # the worst window wins in either order, Y = 0 with B toggling against Y = 1 with B toggling
     "c2_hold_worst_first": lambda: near(
-        run("celem.sp", c2_output([(3, 0.08), (19, 0.03)]) + c2r_output())[0].get("c2_1_hold"), 0.08),
+        run("celem.sp", celem(c2=[(3, 0.08), (19, 0.03)]))[0].get("c2_1_hold"), 0.08),
     "c2_hold_worst_last": lambda: near(
-        run("celem.sp", c2_output([(3, 0.03), (19, 0.08)]) + c2r_output())[0].get("c2_1_hold"), 0.08),
+        run("celem.sp", celem(c2=[(3, 0.03), (19, 0.08)]))[0].get("c2_1_hold"), 0.08),
     # a C-element whose output never rises has no hold figure under the limit
     "c2_hold_stuck_low": lambda: run("celem.sp", c2_output().replace("12.3n 1.8", "12.3n 0")
-                                     .replace("24.2n 1.8", "24.2n 0") + c2r_output())[0].get("c2_1_hold", 0) > 0.9,
+                                     .replace("24.2n 1.8", "24.2n 0") + c2r_output() + ac2_output())[0].get("c2_1_hold", 0) > 0.9,
     # a missing cell must leave no figure
-    "c2_hold_missing_cell": lambda: "c2_1_hold" not in run("celem.sp", c2r_output())[0],
+    "c2_hold_missing_cell": lambda: "c2_1_hold" not in run("celem.sp", c2r_output() + ac2_output())[0],
     # RESET_B toggling while Y = 0 counts for edra_c2r_1, and edra_c2_1 does not stand in for it
     "c2r_hold_reset_window": lambda: near(
-        run("celem.sp", c2_output([(3, 0.05)]) + c2r_output([(37, 0.11)]))[0].get("c2r_1_hold"), 0.11),
+        run("celem.sp", celem(c2=[(3, 0.05)], c2r=[(37, 0.11)]))[0].get("c2r_1_hold"), 0.11),
     "c2r_hold_apart": lambda: near(
-        run("celem.sp", c2_output([(3, 0.11)]) + c2r_output([(37, 0.05)]))[0].get("c2r_1_hold"), 0.05),
+        run("celem.sp", celem(c2=[(3, 0.11)], c2r=[(37, 0.05)]))[0].get("c2r_1_hold"), 0.05),
     # edra_ac2_1 switches only if Y gets under a tenth of VDD in both orders
-    "ac2_switch_under": lambda: run("celem_ac2_1.sp", ac2_output(0.09, 0.09))[0].get("ac2_1_switches") == 1,
-    "ac2_switch_past_first": lambda: run("celem_ac2_1.sp", ac2_output(0.11, 0.0))[0].get("ac2_1_switches") == 0,
-    "ac2_switch_past_second": lambda: run("celem_ac2_1.sp", ac2_output(0.0, 0.11))[0].get("ac2_1_switches") == 0,
+    "ac2_switch_under": lambda: run("celem.sp", celem(ac2=ac2_output(0.09, 0.09)))[0].get("ac2_1_switches") == 1,
+    "ac2_switch_past_first": lambda: run("celem.sp", celem(ac2=ac2_output(0.11, 0.0)))[0].get("ac2_1_switches") == 0,
+    "ac2_switch_past_second": lambda: run("celem.sp", celem(ac2=ac2_output(0.0, 0.11)))[0].get("ac2_1_switches") == 0,
+    # edra_ac2_1's held output, just past and under the limit, the worst window in either order
+    "ac2_hold_past_limit": lambda: near(
+        run("celem.sp", celem(ac2=ac2_output(bumps=[(3, 0.11)])))[0].get("ac2_1_hold"), 0.11),
+    "ac2_hold_under_limit": lambda: near(
+        run("celem.sp", celem(ac2=ac2_output(bumps=[(3, 0.09)])))[0].get("ac2_1_hold"), 0.09),
+    "ac2_hold_worst_first": lambda: near(
+        run("celem.sp", celem(ac2=ac2_output(bumps=[(3, 0.08), (11, 0.03)])))[0].get("ac2_1_hold"), 0.08),
+    "ac2_hold_worst_last": lambda: near(
+        run("celem.sp", celem(ac2=ac2_output(bumps=[(3, 0.03), (11, 0.08)])))[0].get("ac2_1_hold"), 0.08),
+    "ac2_hold_missing_cell": lambda: "ac2_1_hold" not in run("celem.sp", c2_output() + c2r_output())[0],
     # reset holds Y under a tenth of VDD, then loses just past it
     "reset_holds": lambda: reset_case([(12, 0), (12.05, 0.09), (12.1, 0)], wins=1),
     "reset_loses": lambda: reset_case([(12, 0), (12.05, 0.11), (12.1, 0)], wins=0),
