@@ -34,6 +34,12 @@ Cells
      - 14
      - 9
      - 14.3856
+   * - ``edra_ac2_1``
+     - asymmetric C-element, Y = A | (B & Y)
+     - A B Y
+     - 7
+     - 6
+     - 9.5904
    * - ``edra_mutex_1``
      - mutual exclusion element, the first request is granted
      - R1 R2 G1 G2
@@ -128,6 +134,53 @@ The reset delay is mostly Y falling through the inverter's 0.65 um nfet. The swe
 about a third, and the reset bench's figure at ss is in the spec table below. A wider
 inverter or reset pfet would mix widths in a strip, which gives the licon.1 problem of
 ``edra_c2_1``.
+
+Asymmetric C-element
+--------------------
+
+``edra_ac2_1`` sets Y when A rises and clears it only when A and B are both low. A is on both
+stacks of the first stage, an nfet from the stage node to VGND and a pfet at VPWR in series
+with the pfet on B, which sits next to the stage node so that A toggling with B high shares
+no charge onto it. While A = 0 and B = 1 nothing drives the stage node, and a keeper
+inverter from Y holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - role
+     - W / L (um)
+   * - XNA
+     - A, stage node to VGND
+     - 0.42 / 0.15
+   * - XPA, XPB
+     - A and B in series, VPWR to the stage node
+     - 1.00 / 0.15
+   * - XNK
+     - keeper nfet, gate on Y
+     - 0.42 / 1.15
+   * - XPK
+     - keeper pfet, gate on Y
+     - 1.00 / 0.51
+   * - XNI, XPI
+     - output inverter
+     - 0.42 / 0.15, 1.00 / 0.35
+
+The keeper is ratioed, and its hardest fight is the two series pfets against the keeper's
+nfet at ff, 1.95 V and -40 C, as the review's finding 5 said. Devices that share a contact
+must have one width here, because the wider diffusion would come too close to the narrower
+device's gate, so the keepers are weakened by length. The keeper nfet takes all the spare
+length of the nfet row, and the keeper and output pfets share what the pfet row has left.
+The longer output pfet also lowers the inverter's switching point, which helps the series
+pfets.
+
+The sweep ``benches/ac2_sizing.sp`` (``ngspice -b benches/ac2_sizing.sp``, schematic, the
+kit's mismatch sections with seed 1, 30 samples a corner) opens the loop with the keeper fully
+on and measures how far the stage node gets past the inverter's switching point. The least
+margin was 0.535 V at tt, 0.538 V at ss and 0.231 V at ff for the series pfets, and at least
+0.526 V for the nfet on A against the keeper pfet. A keeper nfet of 1.00 um fell 16 mV short
+at ff. The long keepers make the cell slow, about 0.4 ns at 50 ps and 10 fF in the typical
+datasheet below, and no row of the specification bounds its delay.
 
 Mutex
 -----
@@ -264,6 +317,73 @@ comparison's ``edra_c2_1`` delays with the Liberty tables at that report's input
 ``tests/char.test`` compares ``edra_inv_1``'s input capacitance with a hand calculation from
 its device sizes and the model card, and ``benches/mutex.sp`` takes the time constant both
 from a fit and from two resolution times a decade of skew apart.
+
+Specification rows
+------------------
+
+The spec benches run on the extracted cells in every ``signoff run``. Each drives its cell
+through ``edra_inv_1`` copies and loads every output. The table gives the worst value over the
+corners and, where a row has them, over the 30 mismatch samples at each corner, from
+``make signoff`` at commit 8ccc4e2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench
+     - limit
+     - worst
+     - where
+   * - ``hold_c2_1``
+     - ``benches/celem.sp``
+     - at most 0.10 of VDD
+     - 0.018
+     - ff_n40C_1v95
+   * - ``hold_c2r_1``
+     - ``benches/celem.sp``
+     - at most 0.10 of VDD
+     - 0.024
+     - ff_n40C_1v95
+   * - ``hold_ac2_1``
+     - ``benches/celem.sp``
+     - at most 0.10 of VDD
+     - 0.017
+     - ss_100C_1v60
+   * - ``switch_ac2_1``
+     - ``benches/celem.sp``
+     - every sample switches
+     - 90 of 90
+     - all corners
+   * - ``reset_c2r_1_delay``
+     - ``benches/reset.sp``
+     - at most 0.40 ns
+     - 0.355 ns
+     - ss_100C_1v60
+   * - ``reset_c2r_1_wins``
+     - ``benches/reset.sp``
+     - the reset wins
+     - at every corner
+     - all corners
+   * - ``mutex_exclusive``
+     - ``benches/mutex.sp``
+     - no overlap in any sample
+     - 90 of 90
+     - all corners
+   * - ``mutex_glitch``
+     - ``benches/mutex.sp``
+     - at most 0.15 of VDD
+     - 0.0068
+     - ss_100C_1v60, sample 27
+   * - ``mutex_tau`` (stretch)
+     - ``benches/mutex.sp``
+     - at most 40 ps
+     - 68.1 ps
+     - ss_100C_1v60
+
+The time constant meets the stretch row at tt (39.7 ps) and ff (25.9 ps) and misses it at
+ss, where the latch is already as wide as the frame allows. It stands in ``signoff/pending``
+with that value. The reset delay at ss leaves 45 ps, and most of it is Y falling through the
+inverter's nfet.
 
 Datasheet
 ---------

@@ -4,9 +4,16 @@ set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 set scratch [file join $root build tests]
 
+# Test files may be named to run a part, as a fault's command does.
+set files *.test
 if {[llength $argv]} {
-    puts stderr "usage: tclsh tests/run.tcl"
-    exit 2
+    set files $argv
+    foreach file $files {
+        if {![file exists [file join $tests $file]]} {
+            puts stderr "usage: tclsh tests/run.tcl ?FILE.test ...?"
+            exit 2
+        }
+    }
 }
 
 # known misses
@@ -42,7 +49,7 @@ if {[file exists $known_path]} {
 file mkdir [file join $scratch tmp]
 set log [file join $scratch tcltest.log]
 file delete $log
-tcltest::configure -testdir $tests -file *.test -singleproc 1 \
+tcltest::configure -testdir $tests -file $files -singleproc 1 \
     -tmpdir [file join $scratch tmp] -outfile $log -verbose {body pass skip error}
 tcltest::runAllTests
 flush [tcltest::outputChannel]
@@ -97,7 +104,7 @@ dict for {name outcome} $outcomes {
     }
 }
 foreach name [dict keys $known] {
-    if {![dict exists $outcomes $name]} {
+    if {$files eq "*.test" && ![dict exists $outcomes $name]} {
         lappend stale "known miss $name did not run"
     }
 }

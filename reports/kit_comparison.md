@@ -15,7 +15,7 @@ Every figure below comes from one run at commit fe8ab71 of the bench branch, fro
 | delay, energy and time constants | `ngspice -b benches/kit_comparison.sp` |
 | energy split and node capacitances | `python3 benches/kit_energy.py --again` |
 
-`edra_mutex_1` landed on main (e07ce04) while the bench branch was open. We took its schematic, GDS and LEF from main into `build/try/` and added the cell through `build/try/try.toml`, a configuration of our own that includes `signoff/edra.toml` and is not committed. Once the branches meet, `signoff extract signoff/edra.toml` with the same cells does the same.
+`edra_mutex_1` was not yet on the bench branch then, so that run took its views from main through a configuration of its own. We ran the deck again on main at commit 16308c4, after `signoff extract signoff/edra.toml edra_mutex_1 edra_c2_1 edra_inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1`, and it printed the same delays, energies and time constants to the digits given below. The energy split was not run again.
 
 Each cell is driven by its own `edra_inv_1` copies from 50 ps source ramps. The cells load their drivers differently, so a small capacitor on each input net (0.45 fF for ours, 2.85 fF for the kit's) brings the rising edge at the pins to 50 ps from 20 % to 80 %. The output carries 10 fF. A and B go through two full cycles, one with B as the last input and one with A.
 
@@ -75,6 +75,10 @@ Our mutex resolves 1.7 times faster than the kit's latch, at twice its area, whi
 
 As a second estimate, `benches/mutex.sp` also takes tau from two resolution times a decade of skew apart. On the same cell at tt, `signoff sim build/try/try.toml mutex --out build/try/mutex_samples -j 2` gave 39.69 ps from the fit and 39.68 ps from the decade. Over its 3 nominal and 90 mismatch runs the two estimates differed by at most 0.4 %.
 
+## Against the Liberty
+
+`tests/views.test` reads the B-last delays above and looks up `edra_c2_1`'s B to Y tables in `lib/edra_tt_025C_1v80.lib` at the same input edges and 10 fF. The tables give 183.3 ps rising and 224.6 ps falling against 191.7 ps and 230.9 ps here. The test allows 10 %, because the deck drives B through an inverter rather than with a straight ramp, and it fails when the two edges are swapped.
+
 ## Open points
 
-The delays of `edra_c2_1` above are to be compared with its Liberty tables at the same input edge and load. The latch comparison has no filter on the kit's side, so it compares time constants only.
+The latch comparison has no filter on the kit's side, so it compares time constants only. The stage node's share of the energy split is twice its C V^2, which we have not traced.
