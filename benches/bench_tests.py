@@ -1,11 +1,7 @@
-"""Short tests of the spec benches, run in plain ngspice at tt, 1.8 V, 25 C.
+"""Short tests of the spec benches in plain ngspice at tt.
 
-    python3 benches/bench_tests.py [NAME ...]
-
-Each case runs one deck of benches/ with the schematic of edra_inv_1 and a
-stand-in for the cell under test, and checks what the deck prints. Most
-stand-ins drive their outputs from sources, so that a figure sits just past its
-limit or a worst case falls in a chosen window. The mutex cases use a Seitz
+Most stand-ins drive their outputs from sources, so that a figure sits just past
+its limit or a worst case falls in a chosen window. The mutex cases use a Seitz
 mutex of their own, so that they do not move with edra_mutex_1.
 """
 

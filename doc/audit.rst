@@ -3,9 +3,8 @@ Audit
 =====
 
 The audit reads a library description (GDS, LEF, SPICE and Liberty) and reports whether
-its cells keep the library's architecture. It is not built yet. Its geometry checks come in
-step 5 of the order of work and its electrical checks in step 6, and each check stands as a
-row of ``signoff/pending`` until then. The architecture describes the checks and their
+its cells keep the library's architecture. It is not built yet, and each of its geometry
+and electrical checks stands as a row of ``signoff/pending`` until it is. The architecture describes the checks and their
 limits. This page holds the rules that were settled after it.
 
 Pin access
