@@ -81,17 +81,7 @@ if {[catch {
         foreach corner $corners {
             set deck [char::deck $cell $model $corner $netlist $models]
             set folder [file join $root $out char $name [dict get $corner name]]
-            file delete -force $folder
-            file mkdir $folder
-            set handle [open [file join $folder deck.sp] w]
-            puts -nonewline $handle [dict get $deck text]
-            close $handle
-
-            # ngspice reads this at start-up, before the deck, which is where the thread count
-            # and the kit's compatibility mode must be set.
-            set handle [open [file join $folder .spiceinit] w]
-            puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-            close $handle
+            char::write_folder $folder $deck
 
             set key [list $name [dict get $corner name]]
             dict set deck folder $folder

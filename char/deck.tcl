@@ -272,3 +272,18 @@ proc char::deck {cell model corner netlist models} {
     lappend lines quit .endc .end
     dict create text "[join $lines \n]\n" plan $plan points $points slews $slews loads $loads model $model
 }
+
+# run folder
+
+# ngspice reads .spiceinit at start-up, before the deck, which is where the thread count
+# and the kit's compatibility mode must be set.
+proc char::write_folder {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle [dict get $deck text]
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $handle
+}

@@ -14,13 +14,7 @@ set deck [char::deck $cell [char::explore $cell] $corner \
     [file join $root tests fixtures char_edra_inv_1.spice] $models]
 
 set folder [file join $root build tests char_capture]
-file mkdir $folder
-set handle [open [file join $folder deck.sp] w]
-puts -nonewline $handle [dict get $deck text]
-close $handle
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-close $handle
+char::write_folder $folder $deck
 
 cd $folder
 set env(OMP_NUM_THREADS) 1
