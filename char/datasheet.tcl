@@ -130,15 +130,18 @@ proc edra::datasheet::times {path} {
     set text [read $handle]
     close $handle
     set times {}
+    set summary {}
     foreach line [split $text \n] {
         if {[regexp {^char: (\S+)\s+(\S+)\s+([0-9.]+) s$} $line -> cell corner seconds]} {
             dict set times $cell $corner $seconds
+        } elseif {[regexp {^char: \d+ cells at \d+ corners with (\d+) workers in ([0-9.]+) s$} $line -> workers total]} {
+            set summary [list $workers $total]
         }
     }
-    if {![dict size $times]} {
-        error "datasheet: $path has no time per cell and corner"
+    if {![dict size $times] || ![llength $summary]} {
+        error "datasheet: $path has no time per cell and corner, or no total"
     }
-    return $times
+    return [list $times {*}$summary]
 }
 
 proc edra::datasheet::text {paths run log} {
@@ -180,8 +183,9 @@ proc edra::datasheet::text {paths run log} {
     lappend lines {*}[list_table $header $rows] ""
 
     # time
-    set times [times $log]
-    lappend lines "Characterisation took these times, one ngspice run a cell and corner:" ""
+    lassign [times $log] times workers total
+    lappend lines "Characterisation took these times, one ngspice run a cell and corner, with $workers workers"
+    lappend lines "and $total s in all:" ""
     set rows {}
     foreach cell_group [edra::liberty::groups $first cell] {
         set name [lindex [dict get $cell_group arguments] 0]

@@ -16,6 +16,7 @@ library ("verilog_small") {
     }
     cell ("edra_inv_1") {
         area : 4.7952;
+        cell_leakage_power : 0.258;
         pin ("A") {
             direction : "input";
             capacitance : 0.002;
