@@ -157,7 +157,8 @@ test char-threshold-rc "an RC cell's delays and slews match its ramp response at
     set at 0
     foreach slew [char::slew_index] {
         foreach load [char::load_index $cell] {
-            set ramp [char::ramp $slew]
+            # the kit's 20 to 80 % slew over a straight ramp, written here apart from char::ramp
+            set ramp [expr {$slew / 0.6}]
             set tau [expr {1e5 * $load * 1e-3}]
             set delay [expr {[rc_crossing 0.5 $ramp $tau] - $ramp / 2}]
             set edge [expr {[rc_crossing 0.8 $ramp $tau] - [rc_crossing 0.2 $ramp $tau]}]
