@@ -49,7 +49,9 @@ XaL ay 0 0 vdd vdd al edra_inv_1
 
 .control
 set num_threads=1
-tran 1p 40n 0 5p
+* The step is held to 10 ps. Against 5 ps it reads the held outputs' peaks up to 1.5 %
+* lower at ff and takes half the time, which the 90 samples of switch_ac2_1 need.
+tran 1p 40n 0 10p
 let vs = vecmax(v(vdd))
 
 * held Y = 0 of edra_c2_1, B then A toggling
