@@ -324,7 +324,7 @@ Specification rows
 The spec benches run on the extracted cells in every ``signoff run``. Each drives its cell
 through ``edra_inv_1`` copies and loads every output. The table gives the worst value over the
 corners and, where a row has them, over the 30 mismatch samples at each corner, from
-``make signoff`` at commit 8ccc4e2.
+``make signoff`` at commit e27504e.
 
 .. list-table::
    :header-rows: 1
