@@ -286,7 +286,8 @@ corner is one ngspice process, so the models load once, and the processes run in
      - choice
    * - index
      - 7 input slews from 0.01 to 1.5 ns and 7 loads from 0.5 fF to 0.1 pF times the drive,
-       both geometric
+       both geometric. The drive is the number at the end of the cell's name unless its
+       description sets ``drive``, and ``max_load`` (pF) sets the largest load outright
    * - input edge
      - a straight rail-to-rail ramp of slew / 0.6, every output loaded alike
    * - thresholds
