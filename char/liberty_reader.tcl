@@ -19,6 +19,15 @@ proc edra::liberty::read_file {path} {
     return [parse $text $path]
 }
 
+# The body of the one library group a file holds.
+proc edra::liberty::library_body {path} {
+    set libraries [groups [read_file $path] library]
+    if {[llength $libraries] != 1} {
+        error "liberty: $path holds [llength $libraries] libraries"
+    }
+    return [dict get [lindex $libraries 0] body]
+}
+
 proc edra::liberty::parse {text {source liberty}} {
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {\\\n} $text { } text

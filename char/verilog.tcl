@@ -23,19 +23,31 @@ proc edra::verilog::description {root name} {
 
 # expressions
 
-# Liberty's ! & | ^ and parentheses only, over the cell's own names.
+# A Liberty function, read by the characteriser's parser, as a Verilog expression over the
+# cell's own names.
 proc edra::verilog::expression {text names what} {
-    set words [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
-    foreach word $words {
-        if {$word ni $names} {
-            error "verilog: $what: '$word' in '$text' is no pin or internal node"
+    if {[catch {char::parse_function $text} tree]} {
+        error "verilog: $what: $tree"
+    }
+    return [verilog_text $tree $names $what]
+}
+
+proc edra::verilog::verilog_text {tree names what} {
+    lassign $tree kind first second
+    switch -- $kind {
+        constant {return "1'b$first"}
+        name {
+            if {$first ni $names} {
+                error "verilog: $what: '$first' is no pin or internal node"
+            }
+            return $first
+        }
+        not {return "~[verilog_text $first $names $what]"}
+        and - or - xor {
+            set operator [dict get {and & or | xor ^} $kind]
+            return "([verilog_text $first $names $what] $operator [verilog_text $second $names $what])"
         }
     }
-    set rest [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {}]
-    if {[regexp {[^!&|^()\s]} $rest bad] || ![llength $words]} {
-        error "verilog: $what: cannot read '$text'"
-    }
-    return [string map {! ~} $text]
 }
 
 # statetable
@@ -268,12 +280,7 @@ proc edra::verilog::module_text {library cell_group cell source} {
 }
 
 proc edra::verilog::write_all {root liberty_path folder} {
-    set library_statements [edra::liberty::read_file $liberty_path]
-    set libraries [edra::liberty::groups $library_statements library]
-    if {[llength $libraries] != 1} {
-        error "verilog: $liberty_path holds [llength $libraries] libraries"
-    }
-    set library [dict get [lindex $libraries 0] body]
+    set library [edra::liberty::library_body $liberty_path]
     set cells [edra::liberty::groups $library cell]
     if {![llength $cells]} {
         error "verilog: $liberty_path has no cells"

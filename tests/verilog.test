@@ -7,8 +7,7 @@ set cases [file join $root tests cases]
 
 proc small_library {} {
     global cases
-    set statements [edra::liberty::read_file [file join $cases verilog_small.lib]]
-    dict get [lindex [edra::liberty::groups $statements library] 0] body
+    edra::liberty::library_body [file join $cases verilog_small.lib]
 }
 
 proc inverter_delays {library} {
@@ -41,6 +40,15 @@ test liberty-unclosed "an unclosed group fails" -body {
 test liberty-stray-brace "a stray closing brace fails" -body {
     edra::liberty::parse "library (x) \{ area : 1 ; \} \}" stray
 } -returnCodes error -result "liberty: stray:1: unmatched '\}'"
+
+test liberty-two-libraries "a file with two library groups fails" -body {
+    set path [file join $root build tests two.lib]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "library (a) \{ \}\nlibrary (b) \{ \}"
+    close $handle
+    edra::liberty::library_body $path
+} -returnCodes error -match glob -result {liberty: *two.lib holds 2 libraries}
 
 # table lookup
 
@@ -153,11 +161,15 @@ test model-no-power-up "no initial value where no row fixes the state with input
 
 test model-unknown-name "a function naming no pin fails" -body {
     edra::verilog::expression {!C} {A B} inv
-} -returnCodes error -result {verilog: inv: 'C' in '!C' is no pin or internal node}
+} -returnCodes error -result {verilog: inv: 'C' is no pin or internal node}
 
-test model-garbled-function "a function with a foreign operator fails" -body {
-    edra::verilog::expression {A + B} {A B} or
-} -returnCodes error -result {verilog: or: cannot read 'A + B'}
+test model-garbled-function "a function with a stray sign fails" -body {
+    edra::verilog::expression {A & > B} {A B} and
+} -returnCodes error -match glob -result {verilog: and: cannot read the function "A & > B"*}
+
+test model-function-precedence "a function keeps Liberty's precedence in Verilog" -body {
+    edra::verilog::expression {!A | B & C'} {A B C} mixed
+} -result {(~A | (B & ~C))}
 
 test model-no-arc "an output with no arc in the Liberty fails" -body {
     set text {library (x) { cell (edra_inv_1) { pin (Y) { direction : output; } } }}

@@ -123,8 +123,7 @@ proc disagreements {liberty verilog_files} {
 
 proc small_model {name text_map} {
     global root cases scratch
-    set statements [edra::liberty::read_file [file join $cases verilog_small.lib]]
-    set library [dict get [lindex [edra::liberty::groups $statements library] 0] body]
+    set library [edra::liberty::library_body [file join $cases verilog_small.lib]]
     set text [edra::verilog::module_text $library [edra::liberty::group $library cell edra_inv_1] \
         [edra::verilog::description $root edra_inv_1] verilog_small.lib]
     set path [file join $scratch $name.v]
@@ -190,8 +189,7 @@ proc kit_disagreements {liberty report} {
     lassign [report_row $text "delay, last input to output falling, B last / A last (ps)"] fall
     lassign [report_row $text "input edge at B, rising / falling (ps)"] rising_edge falling_edge
 
-    set statements [edra::liberty::read_file $liberty]
-    set library [dict get [lindex [edra::liberty::groups $statements library] 0] body]
+    set library [edra::liberty::library_body $liberty]
     set cell_group [edra::liberty::group $library cell edra_c2_1]
     set pin [edra::liberty::group [dict get $cell_group body] pin Y]
     set found {}
