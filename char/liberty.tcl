@@ -1,6 +1,9 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout geometry.tcl]
+
 namespace eval char {
-    variable site_width 0.48
-    variable row_height 3.33
+    # the frame gives the site, so area is the cell's sites times the site
+    variable frame [edra::geom::read_frame \
+        [file join [file dirname [file dirname [file normalize [info script]]]] layout frame.tcl]]
 
     variable time_format %.5f
     variable capacitance_format %.6f
@@ -182,8 +185,7 @@ proc char::statetable_text {cell} {
 }
 
 proc char::cell_text {cell corner deck figures} {
-    variable site_width
-    variable row_height
+    variable frame
     variable time_format
     variable capacitance_format
     variable energy_format
@@ -194,7 +196,7 @@ proc char::cell_text {cell corner deck figures} {
     set supplies [supplies $cell]
     set slews [dict get $deck slews]
     set loads [dict get $deck loads]
-    set area [expr {[dict get $cell sites] * $site_width * $row_height}]
+    set area [expr {[edra::geom::width $frame [dict get $cell sites]] * [edra::geom::number $frame site height]}]
 
     set lines [list "    cell ([quote $name]) \{" "        area : [format %.6f $area];"]
 
