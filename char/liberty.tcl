@@ -157,9 +157,14 @@ proc char::header {corner} {
         lappend lines "    slew_upper_threshold_pct_$edge : [format %.1f [expr {100 * $slew_upper}]];"
     }
     lappend lines "    slew_derate_from_library : [format %.1f $slew_derate];"
-    foreach {kind template} {lu_table_template edra_delay power_lut_template edra_power} {
+    # Liberty names the input slew of a power table input_transition_time, and OpenSTA's
+    # report_power stops on a power table indexed by input_net_transition.
+    foreach {kind template slew} {
+        lu_table_template edra_delay input_net_transition
+        power_lut_template edra_power input_transition_time
+    } {
         lappend lines "    $kind ($template) \{" \
-            "        variable_1 : input_net_transition;" \
+            "        variable_1 : $slew;" \
             "        variable_2 : total_output_net_capacitance;" \
             "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" \
             "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" \

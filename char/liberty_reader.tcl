@@ -233,6 +233,7 @@ proc edra::liberty::table {library statement what} {
         error "liberty: $what: [llength $rows] rows against [llength $first] index_1 points"
     }
 
+    set variables [string map {input_transition_time input_net_transition} $variables]
     switch -- $variables {
         {input_net_transition total_output_net_capacitance} {
             return [dict create slews $first loads $second rows $rows]

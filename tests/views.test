@@ -244,4 +244,23 @@ test views-committed "every specify delay of the committed models is OpenSTA's d
     disagreements [file join $root lib edra_tt_025C_1v80.lib] [glob [file join $root verilog *.v]]
 } -result {}
 
+# OpenSTA's report_power reads the power tables, which the delay checks never touch.
+test views-committed-power "OpenSTA reports the block's power on each committed Liberty" -body {
+    set failures {}
+    foreach liberty [lsort [glob [file join $root lib *.lib]]] {
+        set script [file join $scratch power.tcl]
+        set handle [open $script w]
+        puts $handle [list read_liberty $liberty]
+        puts $handle [list read_verilog [file join $root block rtl edra_handshake.v]]
+        puts $handle "link_design edra_handshake"
+        puts $handle "report_power"
+        close $handle
+        set status [catch {exec sta -no_init -exit $script 2>@1} output]
+        if {$status || ![regexp {\nTotal\s+\S+} $output] || [regexp {Critical|Error} $output]} {
+            lappend failures [file tail $liberty]
+        }
+    }
+    set failures
+} -result {}
+
 cleanupTests
