@@ -10,7 +10,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib datasheet test signoff check clean
+.PHONY: all cells views extract lib datasheet block test signoff check clean
 
 all: cells
 
@@ -53,6 +53,21 @@ views: cells lib
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# The handshake block through OpenROAD-flow-scripts, from a clean flow folder each time
+# so that no step is taken from an older run. The results sit in build/block.
+BLOCK_RESULTS = build/block/flow/results/sky130hs/edra_handshake/base
+BLOCK_CORES ?= $(shell nproc)
+
+block: cells
+	@rm -rf build/block/flow
+	@mkdir -p build/logs build/block
+	@$(call timed,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=block/config.mk NUM_CORES=$(BLOCK_CORES) > build/logs/block.log 2>&1,block); \
+	if [ $$status -ne 0 ]; then tail -n 40 build/logs/block.log; exit $$status; fi; \
+	for file in 6_final.odb 6_final.gds 6_final.def 6_final.v 6_final.sdc 6_final.spef; do \
+		cp $(BLOCK_RESULTS)/$$file build/block/ || exit 1; \
+	done
 
 test:
 	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
