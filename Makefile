@@ -3,6 +3,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
+OPENROAD ?= openroad
 
 export PYTHON_EXE
 
@@ -10,7 +11,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib datasheet test signoff check clean
+.PHONY: all cells views extract lib datasheet test odb-check signoff check clean
 
 all: cells
 
@@ -56,6 +57,12 @@ views: cells lib
 
 test:
 	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
+
+# the routed block's ODB against our cells, rows and RTL, before signoff
+BLOCK_ODB ?= build/block/6_final.odb
+
+odb-check:
+	EDRA_ODB=$(BLOCK_ODB) $(OPENROAD) -no_init -no_splash -exit block/check_odb.tcl
 
 # The verdict is repeated after the pending list so that a run ends with it.
 signoff:
