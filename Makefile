@@ -11,7 +11,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib datasheet block odb-check test signoff check clean
+.PHONY: all cells views extract lib datasheet block odb-check block-sta test signoff check clean
 
 all: cells
 
@@ -78,6 +78,19 @@ BLOCK_ODB ?= build/block/6_final.odb
 
 odb-check:
 	EDRA_ODB=$(BLOCK_ODB) $(OPENROAD) -no_init -no_splash -exit block/check_odb.tcl
+
+# OpenSTA on the routed block with its parasitics, one corner at a time
+STA ?= sta
+BLOCK_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+
+block-sta:
+	@mkdir -p build/logs
+	@$(call timed,failed=0; for corner in $(BLOCK_CORNERS); do \
+		EDRA_CORNER=$$corner $(STA) -no_init -exit block/sta.tcl \
+			> build/logs/sta_$$corner.log 2>&1 || failed=1; \
+		grep 'slowest\|cannot run\|Error' build/logs/sta_$$corner.log; \
+	done; [ $$failed -eq 0 ],block-sta); \
+	exit $$status
 
 # The verdict is repeated after the pending list so that a run ends with it.
 signoff:

@@ -1,0 +1,120 @@
+# Run by OpenSTA from the project's root with EDRA_CORNER set, for example
+#   EDRA_CORNER=ss_100C_1v60 sta -no_init -exit block/sta.tcl
+# EDRA_BLOCK (build/block) and EDRA_SDC (block/constraint.sdc) may point elsewhere.
+# Exit 0 when every port-to-port path meets the SDC, 1 when one misses, 2 when the
+# analysis cannot be trusted.
+proc fail {message} {
+    puts "sta: cannot run: $message"
+    exit 2
+}
+
+proc captured {script} {
+    sta::redirect_string_begin
+    set status [catch {uplevel 1 $script} message]
+    set text [sta::redirect_string_end]
+    if {$status} {
+        fail $message
+    }
+    return $text
+}
+
+# inputs
+set corner [expr {[info exists ::env(EDRA_CORNER)] ? $::env(EDRA_CORNER) : ""}]
+set block [expr {[info exists ::env(EDRA_BLOCK)] ? $::env(EDRA_BLOCK) : "build/block"}]
+set sdc [expr {[info exists ::env(EDRA_SDC)] ? $::env(EDRA_SDC) : "block/constraint.sdc"}]
+if {$corner eq ""} {
+    fail "EDRA_CORNER is not set"
+}
+set liberty lib/edra_$corner.lib
+set netlist $block/6_final.v
+set parasitics $block/6_final.spef
+foreach path [list $liberty $netlist $parasitics $sdc] {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+}
+captured {
+    read_liberty $liberty
+    read_verilog $netlist
+    link_design edra_handshake
+}
+
+# loop cuts
+
+# Every loop of the block passes through B, the token's return from the second stage to
+# the first. OpenSTA breaks loops where it likes, even through arcs we disable, and one
+# of its cuts fell on the mutex's own grant. So B's driver comes off its net here, and
+# the extracted bench times the loops instead.
+set cuts {hold_1/Y hold1 hold_2/Y hold2}
+foreach {pin net} $cuts {
+    if {[get_pins -quiet $pin] eq "" || [get_nets -quiet $net] eq ""} {
+        fail "the netlist lacks $pin on $net"
+    }
+    disconnect_pin $net $pin
+}
+
+captured {
+    read_sdc $sdc
+}
+set spef_log [captured {
+    if {![read_spef $parasitics]} {
+        error "$parasitics was not read"
+    }
+}]
+
+# trust
+
+set cut_pins [dict keys $cuts]
+set unannotated {}
+set annotation [captured {report_parasitic_annotation -report_unannotated}]
+foreach line [split $annotation \n] {
+    set word [string trim $line]
+    if {[regexp {^\S+/\S+$} $word] && $word ni $cut_pins} {
+        lappend unannotated $word
+    }
+}
+if {![regexp {Found (\d+) unannotated drivers} $annotation -> count]
+        || $count != [llength $cut_pins] + [llength $unannotated]} {
+    fail "report_parasitic_annotation gave no count of unannotated drivers"
+}
+if {[llength $unannotated]} {
+    fail "drivers without parasitics: $unannotated"
+}
+foreach line [split $spef_log \n] {
+    if {[regexp {Warning} $line] && ![regexp {(hold_1|hold_2) not connected to net hold[12]} $line]} {
+        fail "SPEF: [string trim $line]"
+    }
+}
+set setup [captured {check_setup -loops -unconstrained_endpoints}]
+if {[string trim $setup] ne ""} {
+    fail "check_setup: [string trim $setup]"
+}
+
+# paths
+
+set ends [find_timing_paths -path_delay max -group_path_count 1000 \
+    -endpoint_path_count 1000 -unique_paths_to_endpoint]
+if {![llength $ends]} {
+    fail "no port-to-port path was found"
+}
+set misses 0
+set rows {}
+foreach end $ends {
+    set points [get_property $end points]
+    set arrival [get_property [lindex $points end] arrival]
+    set slack [get_property $end slack]
+    lappend rows [list $arrival [get_full_name [get_property $end startpoint]] \
+        [get_full_name [get_property $end endpoint]] $slack]
+    if {$slack < 0} {
+        incr misses
+    }
+}
+set rows [lsort -real -decreasing -index 0 $rows]
+foreach row $rows {
+    lassign $row arrival from to slack
+    puts [format "sta: %s %s to %s %.3f ns, slack %.3f ns" $corner $from $to $arrival $slack]
+}
+lassign [lindex $rows 0] arrival from to slack
+puts [format "sta: %s slowest %s to %s %.3f ns over %d paths, %d missing the SDC" \
+    $corner $from $to $arrival [llength $rows] $misses]
+exit [expr {$misses ? 1 : 0}]
