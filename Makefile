@@ -57,6 +57,12 @@ views: cells lib
 test:
 	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
 
+# the handshake block's Verilator testbench on the committed cell models, one build and
+# three delay seeds
+.PHONY: block-tb
+block-tb:
+	@$(call timed,$(TCLSH) block/tb/run.tcl,block-tb); exit $$status
+
 # The verdict is repeated after the pending list so that a run ends with it.
 signoff:
 	@mkdir -p build/logs
