@@ -11,7 +11,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib datasheet block odb-check block-sta test signoff check clean
+.PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb test signoff check clean
 
 all: cells
 
@@ -91,6 +91,11 @@ block-sta:
 		grep 'slowest\|cannot run\|Error' build/logs/sta_$$corner.log; \
 	done; [ $$failed -eq 0 ],block-sta); \
 	exit $$status
+
+# the handshake block's Verilator testbench on the committed cell models, one build and
+# three delay seeds
+block-tb:
+	@$(call timed,$(TCLSH) block/tb/run.tcl,block-tb); exit $$status
 
 # The verdict is repeated after the pending list so that a run ends with it.
 signoff:
