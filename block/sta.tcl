@@ -64,21 +64,41 @@ set spef_log [captured {
 
 # trust
 
+# The report lists each unannotated driver, port or pin, on a line of its own, then each
+# partly annotated driver with its unreached loads indented one step further.
 set cut_pins [dict keys $cuts]
-set unannotated {}
 set annotation [captured {report_parasitic_annotation -report_unannotated}]
-foreach line [split $annotation \n] {
-    set word [string trim $line]
-    if {[regexp {^\S+/\S+$} $word] && $word ni $cut_pins} {
-        lappend unannotated $word
+if {![regexp {Found (\d+) unannotated drivers\.\n(.*)Found (\d+) partially unannotated drivers\.\n?(.*)$} \
+        $annotation -> count listed partial_count partial_listed]} {
+    fail "report_parasitic_annotation gave no count of unannotated drivers"
+}
+set names {}
+set unannotated {}
+foreach line [split $listed \n] {
+    set name [string trim $line]
+    if {$name ne ""} {
+        lappend names $name
+        if {$name ni $cut_pins} {
+            lappend unannotated $name
+        }
     }
 }
-if {![regexp {Found (\d+) unannotated drivers} $annotation -> count]
-        || $count != [llength $cut_pins] + [llength $unannotated]} {
-    fail "report_parasitic_annotation gave no count of unannotated drivers"
+if {$count != [llength $names]} {
+    fail "report_parasitic_annotation counted $count unannotated drivers and listed $names"
 }
 if {[llength $unannotated]} {
     fail "drivers without parasitics: $unannotated"
+}
+set partial {}
+foreach line [split $partial_listed \n] {
+    if {[regexp {^ (\S+)$} $line -> driver]} {
+        lappend partial $driver
+    } elseif {[regexp {^  (\S+)$} $line -> load]} {
+        lappend partial "($load)"
+    }
+}
+if {$partial_count != 0} {
+    fail "drivers whose parasitics miss a load: [join $partial { }]"
 }
 foreach line [split $spef_log \n] {
     if {[regexp {Warning} $line] && ![regexp {(hold_1|hold_2) not connected to net hold[12]} $line]} {
