@@ -112,19 +112,37 @@ if {[string trim $setup] ne ""} {
 
 # paths
 
-set ends [find_timing_paths -path_delay max -group_path_count 1000 \
-    -endpoint_path_count 1000 -unique_paths_to_endpoint]
+# Every path to each endpoint comes back, rise and fall apart, and each pair of ports
+# keeps its latest arrival and least slack. -unique_paths_to_endpoint kept the rising
+# path of req2 to out_req2, 133 ps ahead of the falling one, and under an SDC of more
+# than one bound it dropped whole pairs, a missing one among them.
+set limit 1000
+set ends [find_timing_paths -path_delay max -group_path_count $limit -endpoint_path_count $limit]
 if {![llength $ends]} {
     fail "no port-to-port path was found"
 }
-set misses 0
-set rows {}
+if {[llength $ends] >= $limit} {
+    fail "$limit paths or more, past the count we read"
+}
+set pairs {}
 foreach end $ends {
     set points [get_property $end points]
     set arrival [get_property [lindex $points end] arrival]
     set slack [get_property $end slack]
-    lappend rows [list $arrival [get_full_name [get_property $end startpoint]] \
-        [get_full_name [get_property $end endpoint]] $slack]
+    set pair [list [get_full_name [get_property $end startpoint]] \
+        [get_full_name [get_property $end endpoint]]]
+    if {[dict exists $pairs $pair]} {
+        lassign [dict get $pairs $pair] latest least
+        set arrival [expr {max($arrival, $latest)}]
+        set slack [expr {min($slack, $least)}]
+    }
+    dict set pairs $pair [list $arrival $slack]
+}
+set misses 0
+set rows {}
+dict for {pair worst} $pairs {
+    lassign $worst arrival slack
+    lappend rows [list $arrival {*}$pair $slack]
     if {$slack < 0} {
         incr misses
     }
