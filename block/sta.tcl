@@ -18,6 +18,15 @@ proc captured {script} {
     return $text
 }
 
+# A warning from a reader means part of its input was passed over.
+proc refuse_warnings {what text {allowed {}}} {
+    foreach line [split $text \n] {
+        if {[regexp {Warning|Error} $line] && ($allowed eq "" || ![regexp $allowed $line])} {
+            fail "$what: [string trim $line]"
+        }
+    }
+}
+
 # inputs
 set corner [expr {[info exists ::env(EDRA_CORNER)] ? $::env(EDRA_CORNER) : ""}]
 set block [expr {[info exists ::env(EDRA_BLOCK)] ? $::env(EDRA_BLOCK) : "build/block"}]
@@ -33,11 +42,11 @@ foreach path [list $liberty $netlist $parasitics $sdc] {
         fail "$path is missing"
     }
 }
-captured {
+refuse_warnings "reading the design" [captured {
     read_liberty $liberty
     read_verilog $netlist
     link_design edra_handshake
-}
+}]
 
 # loop cuts
 
@@ -53,9 +62,9 @@ foreach {pin net} $cuts {
     disconnect_pin $net $pin
 }
 
-captured {
+refuse_warnings SDC [captured {
     read_sdc $sdc
-}
+}]
 set spef_log [captured {
     if {![read_spef $parasitics]} {
         error "$parasitics was not read"
@@ -100,11 +109,7 @@ foreach line [split $partial_listed \n] {
 if {$partial_count != 0} {
     fail "drivers whose parasitics miss a load: [join $partial { }]"
 }
-foreach line [split $spef_log \n] {
-    if {[regexp {Warning} $line] && ![regexp {(hold_1|hold_2) not connected to net hold[12]} $line]} {
-        fail "SPEF: [string trim $line]"
-    }
-}
+refuse_warnings SPEF $spef_log {(hold_1 not connected to net hold1|hold_2 not connected to net hold2)\.$}
 set setup [captured {check_setup -loops -unconstrained_endpoints}]
 if {[string trim $setup] ne ""} {
     fail "check_setup: [string trim $setup]"
