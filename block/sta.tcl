@@ -18,6 +18,15 @@ proc captured {script} {
     return $text
 }
 
+# A warning from a reader means part of its input was passed over.
+proc refuse_warnings {what text {allowed {}}} {
+    foreach line [split $text \n] {
+        if {[regexp {Warning|Error} $line] && ($allowed eq "" || ![regexp $allowed $line])} {
+            fail "$what: [string trim $line]"
+        }
+    }
+}
+
 # inputs
 set corner [expr {[info exists ::env(EDRA_CORNER)] ? $::env(EDRA_CORNER) : ""}]
 set block [expr {[info exists ::env(EDRA_BLOCK)] ? $::env(EDRA_BLOCK) : "build/block"}]
@@ -33,11 +42,11 @@ foreach path [list $liberty $netlist $parasitics $sdc] {
         fail "$path is missing"
     }
 }
-captured {
+refuse_warnings "reading the design" [captured {
     read_liberty $liberty
     read_verilog $netlist
     link_design edra_handshake
-}
+}]
 
 # loop cuts
 
@@ -53,9 +62,9 @@ foreach {pin net} $cuts {
     disconnect_pin $net $pin
 }
 
-captured {
+refuse_warnings SDC [captured {
     read_sdc $sdc
-}
+}]
 set spef_log [captured {
     if {![read_spef $parasitics]} {
         error "$parasitics was not read"
@@ -64,27 +73,43 @@ set spef_log [captured {
 
 # trust
 
+# The report lists each unannotated driver, port or pin, on a line of its own, then each
+# partly annotated driver with its unreached loads indented one step further.
 set cut_pins [dict keys $cuts]
-set unannotated {}
 set annotation [captured {report_parasitic_annotation -report_unannotated}]
-foreach line [split $annotation \n] {
-    set word [string trim $line]
-    if {[regexp {^\S+/\S+$} $word] && $word ni $cut_pins} {
-        lappend unannotated $word
+if {![regexp {Found (\d+) unannotated drivers\.\n(.*)Found (\d+) partially unannotated drivers\.\n?(.*)$} \
+        $annotation -> count listed partial_count partial_listed]} {
+    fail "report_parasitic_annotation gave no count of unannotated drivers"
+}
+set names {}
+set unannotated {}
+foreach line [split $listed \n] {
+    set name [string trim $line]
+    if {$name ne ""} {
+        lappend names $name
+        if {$name ni $cut_pins} {
+            lappend unannotated $name
+        }
     }
 }
-if {![regexp {Found (\d+) unannotated drivers} $annotation -> count]
-        || $count != [llength $cut_pins] + [llength $unannotated]} {
-    fail "report_parasitic_annotation gave no count of unannotated drivers"
+if {$count != [llength $names]} {
+    fail "report_parasitic_annotation counted $count unannotated drivers and listed $names"
 }
 if {[llength $unannotated]} {
     fail "drivers without parasitics: $unannotated"
 }
-foreach line [split $spef_log \n] {
-    if {[regexp {Warning} $line] && ![regexp {(hold_1|hold_2) not connected to net hold[12]} $line]} {
-        fail "SPEF: [string trim $line]"
+set partial {}
+foreach line [split $partial_listed \n] {
+    if {[regexp {^ (\S+)$} $line -> driver]} {
+        lappend partial $driver
+    } elseif {[regexp {^  (\S+)$} $line -> load]} {
+        lappend partial "($load)"
     }
 }
+if {$partial_count != 0} {
+    fail "drivers whose parasitics miss a load: [join $partial { }]"
+}
+refuse_warnings SPEF $spef_log {(hold_1 not connected to net hold1|hold_2 not connected to net hold2)\.$}
 set setup [captured {check_setup -loops -unconstrained_endpoints}]
 if {[string trim $setup] ne ""} {
     fail "check_setup: [string trim $setup]"
@@ -92,19 +117,37 @@ if {[string trim $setup] ne ""} {
 
 # paths
 
-set ends [find_timing_paths -path_delay max -group_path_count 1000 \
-    -endpoint_path_count 1000 -unique_paths_to_endpoint]
+# Every path to each endpoint comes back, rise and fall apart, and each pair of ports
+# keeps its latest arrival and least slack. -unique_paths_to_endpoint kept the rising
+# path of req2 to out_req2, 133 ps ahead of the falling one, and under an SDC of more
+# than one bound it dropped whole pairs, a missing one among them.
+set limit 1000
+set ends [find_timing_paths -path_delay max -group_path_count $limit -endpoint_path_count $limit]
 if {![llength $ends]} {
     fail "no port-to-port path was found"
 }
-set misses 0
-set rows {}
+if {[llength $ends] >= $limit} {
+    fail "$limit paths or more, past the count we read"
+}
+set pairs {}
 foreach end $ends {
     set points [get_property $end points]
     set arrival [get_property [lindex $points end] arrival]
     set slack [get_property $end slack]
-    lappend rows [list $arrival [get_full_name [get_property $end startpoint]] \
-        [get_full_name [get_property $end endpoint]] $slack]
+    set pair [list [get_full_name [get_property $end startpoint]] \
+        [get_full_name [get_property $end endpoint]]]
+    if {[dict exists $pairs $pair]} {
+        lassign [dict get $pairs $pair] latest least
+        set arrival [expr {max($arrival, $latest)}]
+        set slack [expr {min($slack, $least)}]
+    }
+    dict set pairs $pair [list $arrival $slack]
+}
+set misses 0
+set rows {}
+dict for {pair worst} $pairs {
+    lassign $worst arrival slack
+    lappend rows [list $arrival {*}$pair $slack]
     if {$slack < 0} {
         incr misses
     }
