@@ -106,7 +106,7 @@ signoff:
 	tail -n 1 build/logs/signoff.txt; \
 	exit $$status
 
-check: cells extract lib test signoff
+check: cells extract lib block odb-check block-tb block-sta test signoff
 
 clean:
 	rm -rf build
