@@ -72,14 +72,17 @@ Findings of the plan's review
      - With B of ``edra_ac2_1`` on the far end's acknowledge, a state model stopped at req = 0
        with R1 = G1 = S1 = S2 = ack = 1.
      - B comes from the first pipeline stage, which still deadlocks (second review, case 1).
-     - The block's Verilator testbench, not built yet (pending row ``block:request-loop``).
-       The loop model in ``tests/handshake.test`` shows the deadlock and its fix now.
+     - ``make block-tb``, whose Verilator testbench runs 200 full cycles per client at three
+       delay seeds with a watchdog and a final count, and whose fault ``first_plan_loop``
+       puts B on the first stage and must stop at the watchdog. ``tests/handshake.test``
+       finds no stuck state in the block as built.
    * - 7
      - The flow removes buffers that the RTL instantiates
      - high
      - Placement's ``remove_buffers`` took three buffers from a stand-in netlist, two at ports.
      - Every RTL instance gets ``set_dont_touch`` before floorplanning.
-     - The routed check of ``signoff``, not built yet (pending row ``edra:routed``).
+     - The routed check of ``signoff run``, which found every row cell of the RTL in the
+       routed block, and ``make odb-check``, which finds every RTL instance under its name.
    * - 8
      - Width targets were below what gencell devices allow
      - high
@@ -106,12 +109,11 @@ Findings of the plan's review
 Second review
 -------------
 
-The second review found its cases by reading the plan. For case 1 we ran a gate-level
-model of one client's loop through every order in which its signals may switch
-(``tests/handshake.test``). With B on the first stage it stops after one token in the state
-the case names, and with B on the inverse of the second stage no state is stuck and the
-client completes 200 requests in a row. A simulation of the block itself comes with the
-block.
+The second review found its cases by reading the plan. For case 1 the gate-level model of
+``tests/handshake.test`` reads the block's RTL and explores every order in which its signals
+may switch, for both clients and the mutex. With B on the first stage it stops after one
+token in the state the case names, and with B on the inverse of the second stage no state is
+stuck and each client completes 200 requests.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +129,8 @@ block.
        ``edra_ac2_1`` has A = 0 and B = C1 = 1, so C1 waits for G, G for R and R for C1.
      - Drive B from the inverse of C2 through an ``edra_c2r_1`` with its inputs tied, so that
        reset clears the mutex request.
-     - held; not built yet, listed as pending row ``block:request-loop``
+     - built; ``tests/handshake.test`` (``handshake-plan-deadlocks``,
+       ``handshake-fixed-no-deadlock``), ``make block-tb`` and its fault ``first_plan_loop``
    * - 2
      - Pin access counts points blocked by met1 inside the cell. A pin on the tracks at
        y = 1.295 and 1.665 um, with met1 straps of other nets across both, counts two points
@@ -135,3 +138,51 @@ block.
      - Count a point only if its met1 landing, with the kit's mcon enclosure, keeps spacing to
        all met1 and obstructions of other nets, rails included.
      - held; not built yet, listed as pending row ``audit:tracks-met1``
+
+Review of the revised block
+---------------------------
+
+The revised block (B from the inverse of the second stage, and a simulation of the extracted
+block) had a review of its own with a gate-level model of both clients and small Verilator
+runs. Its five findings and what covers each of them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 38
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - The extracted bench closed the output channel with an inverter, so S2 = C(S1, S2)
+       never changes and a correct block counts no cycles
+     - A delayed buffer closes each output channel (ack = S2) and a delayed inverter each
+       client (req = !S1)
+     - ``handshake-ack-inverter-stuck`` rejects the inverter, the model's other tests use
+       the bench's polarities, and the extracted block's bench counts cycles at tt and ss
+       (``benches/block.sp``)
+   * - 2
+     - Reset cleared B and the mutex but not a plain C-element pipeline
+     - S2 is an ``edra_c2r_1`` and S1 takes B
+     - ``handshake-fixed-reset`` and ``handshake-fixed-reset-settles`` reset from each of
+       the 4,563 reachable states. ``handshake-plain-reset-rises`` rejects a plain second
+       stage, and the testbench starts every run from reset
+   * - 3
+     - A Verilator run whose processes all wait ends with status 0
+     - A watchdog ending in ``$fatal`` and a final count of 200 cycles per client
+     - ``tests/block_tb.test`` and the fault ``first_plan_loop``, which the watchdog stops
+   * - 4
+     - A tie at the mutex left both grants low for ever under Verilator's default x handling
+     - ``--x-assign unique`` with ``+verilator+seed+1``, and both clients start in one step
+     - ``make block-tb``, where grant2 wins the start's tie at seed 1. Seeds 4 and 10 must
+       stop at the same step with both grants high and both low, which only the model's tie
+       branch can give. Over Verilator seeds 1 to 20 the tie gave one grant 9 times, both
+       high 8 times and both low 3 times, so the seed is part of the test
+   * - 5
+     - With S1 = C(G, !S2) a fast client drops its request while B is still low, a runt on a
+       granted request
+     - S1 = C(G, B)
+     - ``handshake-fixed-no-hazard`` over the block as built and
+       ``handshake-first-on-second-hazard`` on the variant. The zero-delay testbench cannot
+       see this race

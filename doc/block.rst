@@ -1,0 +1,185 @@
+===============
+Handshake block
+===============
+
+The handshake block proves the frame in a real layout. Two four-phase clients share one
+resource through ``edra_mutex_1``, and each grant passes a two-stage Muller pipeline to that
+client's own output channel. The RTL in ``block/rtl/edra_handshake.v`` instantiates our cells
+by name, OpenROAD-flow-scripts places and routes it on the sky130hs platform with our views
+alone, and ``signoff`` judges the routed GDS in its ``routed`` check.
+
+Instances
+---------
+
+Each client has the same five gates and two inverters. The table names client 1, and client
+2 is alike with the numbers swapped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - drives
+     - equation
+   * - ``arbiter``
+     - ``edra_mutex_1``
+     - ``grant1``, ``grant2``
+     - the first request is granted and held while it stays high
+   * - ``request_1``
+     - ``edra_ac2_1``
+     - ``request1`` (R)
+     - R = req1 | (B & R)
+   * - ``first_1``
+     - ``edra_c2_1``
+     - ``ack1`` (S1)
+     - S1 = C(G, B)
+   * - ``out_ack_inv_1``
+     - ``edra_inv_1``
+     - ``out_ack1_b``
+     - !out_ack1
+   * - ``second_1``
+     - ``edra_c2r_1``
+     - ``out_req1`` (S2)
+     - S2 = C(S1, !out_ack1), 0 while reset_b = 0
+   * - ``out_req_inv_1``
+     - ``edra_inv_1``
+     - ``out_req1_b``
+     - !S2
+   * - ``hold_1``
+     - ``edra_c2r_1``, both inputs on ``out_req1_b``
+     - ``hold1`` (B)
+     - B = !S2 delayed, 0 while reset_b = 0
+
+The mutex request rises with the client's request and falls once the request is low and B is
+low, which is once the second stage holds the token. S1 takes B rather than !S2, so it rises
+only after B has risen, and the client cannot drop its request before ``edra_ac2_1`` sees B
+high.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``reset_b``
+     - input
+     - reset, asserted low, empties both stages of both clients
+   * - ``req1``, ``req2``
+     - input
+     - the clients' requests
+   * - ``ack1``, ``ack2``
+     - output
+     - the clients' acknowledges, S1 of each client
+   * - ``out_req1``, ``out_req2``
+     - output
+     - the output channels' requests, S2 of each client
+   * - ``out_ack1``, ``out_ack2``
+     - input
+     - the output channels' acknowledges
+
+Both channels of a client are four-phase. While ``reset_b`` is low, B and S2 are held at 0,
+so R follows the request, the grant follows R and S1 empties.
+
+Place and route
+---------------
+
+``make block`` runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`` in a clean
+``build/block/flow`` and copies the final ODB, GDS, DEF, netlist and SPEF to ``build/block``.
+The flow reads our site and cell LEF, our typical Liberty and our GDS in place of the
+platform's cell views, and keeps only the sky130hs technology LEF, so no kit cell can enter
+the block. The rows are ``edra_unit``, the tracks come from ``block/tracks.tcl``, and
+``edra_tap_1`` goes in every row at most 14 um apart. The die is 34.56 um by 36.63 um with a
+core of 60 sites by 9 rows.
+
+A few settings need a word.
+
+* The RTL is already a netlist of our cells, so ``SYNTH_NETLIST_FILES`` names it and Yosys
+  does not run.
+* ``block/keep_cells.tcl`` connects the supplies and then makes every RTL instance
+  dont_touch, in that order, because ``global_connect`` skips dont_touch instances.
+* The library has no buffer yet. ``repair_design`` and ``clock_tree_synthesis`` stop when
+  they find none, so ``block/skip_repair.tcl`` reports the slew and load limits in place of
+  the repair and ``block/no_clock.tcl`` tells the clock step there is no clock.
+* KLayout 0.30 reads only part of the sky130hs technology file's LEF/DEF options, and the
+  DEF's wiring then lands on made-up layers that Magic ignores. The flow takes the sky130hd
+  technology file instead, which maps the same layer names to the same GDS numbers.
+* OpenROAD drops a LEF port with a layer that the technology LEF lacks (ODB-0176). Our VPB
+  and VNB pins keep their names with no shapes, and the tap's supply pins carry their nwell
+  in a port of their own, so their metal stays.
+
+The flow finishes without an error when kit cells, kit rows or floating supply pins slip in,
+so ``make odb-check`` reads the final ODB with ``block/check_odb.tcl`` first. It requires
+that every instance is one of our cells, every supply pin is on a supply net of its type,
+every row is ``edra_unit``, and every RTL instance is still there under its name.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - how
+     - covers
+   * - loop model
+     - ``tests/handshake.test`` explores every firing order of both clients and the mutex
+       with the bench's polarities
+     - no stuck state and no hazard in 4,563 reachable states, reset from every one of them
+       ending with both stages empty, and the four failing variants of the reviews rejected
+   * - testbench
+     - ``make block-tb`` runs ``block/tb`` under Verilator on the committed cell models at
+       three delay seeds
+     - 200 full cycles per client, the protocol at every port, grants never high together,
+       a tie at the mutex granting one client, and the first plan's loop caught by the
+       watchdog (fault ``first_plan_loop``)
+   * - routed
+     - ``signoff run signoff/edra.toml``
+     - Magic and KLayout DRC and LVS of the routed GDS, and every row cell in the block
+   * - timing
+     - ``make block-sta`` runs ``block/sta.tcl`` at the three corners
+     - every port-to-port path against ``block/constraint.sdc``, with the routed parasitics
+
+Timing
+------
+
+OpenSTA reads the routed netlist with the SPEF that OpenRCX writes at the end of the flow.
+The same SPEF serves all three corners, since the platform has one set of extraction rules.
+Every loop of the block passes through B, so ``block/sta.tcl`` takes ``hold_1/Y`` and
+``hold_2/Y`` off their nets before the analysis. Disabling those arcs was not enough, because
+OpenSTA then broke the loops itself and one of its cuts fell on the mutex's grant. The
+SDC bounds every port-to-port path by 2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slowest path
+     - arrival (ns)
+     - slack (ns)
+   * - tt_025C_1v80
+     - ``req1`` falling to ``out_req2``
+     - 1.197
+     - 0.803
+   * - ss_100C_1v60
+     - ``req1`` falling to ``out_req2``
+     - 1.731
+     - 0.269
+   * - ff_n40C_1v95
+     - ``req1`` falling to ``out_req2``
+     - 0.988
+     - 1.012
+
+The slowest path is the handover. Client 1 drops its request, the mutex grants client 2, and
+its token passes both stages.
+
+Growing the block
+-----------------
+
+The block is to use every row cell. Buffers at its ports come with ``edra_buf_1``, ``_2`` and
+``_4``, and ``edra_tie_1`` joins it with the tie cell. Both stand in ``signoff/pending`` as
+``block:port-buffers`` and ``block:tie`` until those cells are drawn. Each new cell enters
+the RTL by name and ``block/config.mk``'s cell list, and the routed check then requires it in
+the block.
