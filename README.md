@@ -10,13 +10,17 @@ EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cel
 | `make lib` | extracts every cell with `signoff extract`, characterises it at the three corners into `build/lib/edra_CORNER.lib`, and writes the Verilog models into `build/verilog/` (`CHAR_WORKERS` sets the pool, `nproc` by default) |
 | `make views` | builds and characterises, then copies LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing |
 | `make datasheet` | writes `doc/datasheet.rst` from the last `make lib` |
-| `make check` | everything CI runs: the build, extraction, characterisation, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
+| `make block` | places and routes the handshake block with OpenROAD-flow-scripts into `build/block/` (`doc/block.rst`) |
+| `make odb-check` | checks the routed block's ODB for foreign cells and rows, floating supply pins and lost RTL instances |
+| `make block-tb` | runs the block's Verilator testbench on the committed cell models |
+| `make block-sta` | runs OpenSTA on the routed block with its parasitics at the three corners |
+| `make check` | everything CI runs: the build, extraction, characterisation, the block and its checks, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
 
 `make check` fails when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
 
 ## Tools
 
-We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), OpenROAD with the sky130hs platform of OpenROAD-flow-scripts under `$FLOW_HOME`, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
+We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Verilator 5, OpenROAD with the sky130hs platform of OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, a Python with the `klayout` module (`$PYTHON_EXE`), `tclsh` 8.6 and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, and that list holds every cell, bench, check and fault of the specification that is not built yet.
 
 ## Layout
 
@@ -32,6 +36,6 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, Ope
 | `benches/` | the spec benches (`celem.sp`, `reset.sp`, `mutex.sp`), the sizing sweeps, the kit comparison and the benches' own tests |
 | `reports/` | `kit_comparison.md`, our cells beside the kit's |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
-| `doc/` | `library.rst` (cells and figures), `design_review.rst` and `audit.rst` |
-| `block/` | `tracks.tcl` (the routing tracks for OpenROAD, read from the frame), and later the handshake block |
+| `doc/` | `library.rst` (cells and figures), `block.rst`, `design_review.rst` and `audit.rst` |
+| `block/` | the handshake block: `rtl/`, the flow's `config.mk`, SDC and hook scripts, `tracks.tcl` (read from the frame), the ODB check, the STA script and the testbench in `tb/` |
 | `tests/` | `run.tcl`, the tcltest files, `cases/` (inputs we write), `fixtures/` (captured tool output) and `faults/` |
