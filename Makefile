@@ -70,3 +70,18 @@ check: cells extract lib test signoff
 
 clean:
 	rm -rf build
+
+# The routed block's flat netlist with its wiring capacitance, for benches/block.sp.
+# Magic ends with status 0 even when the script stops on an error, so the stage
+# passes only on the script's last line.
+.PHONY: block-extract
+block-extract:
+	@mkdir -p build/logs build/block
+	@$(call timed,$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/extract.tcl \
+		< /dev/null > build/logs/block-extract.log 2>&1,block-extract); \
+	grep -a '^block-extract:' build/logs/block-extract.log; \
+	grep -q '^block-extract: wrote' build/logs/block-extract.log || status=1; \
+	exit $$status
+
+# benches/block.sp in signoff's spec rows includes the extracted block
+signoff: block-extract
