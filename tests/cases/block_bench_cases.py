@@ -16,7 +16,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bench_tests  # noqa: E402
 
-VDD = bench_tests.VDD
 CELLS = ["edra_inv_1", "edra_c2_1", "edra_c2r_1", "edra_ac2_1", "edra_mutex_1"]
 SCHEMATIC_INVERTER = f".include {ROOT}/cells/edra_inv_1/edra_inv_1.spice\n"
 PORTS = "reset_b req1 out_ack1 req2 out_ack2 VGND VNB VPB VPWR ack1 out_req1 ack2 out_req2"
@@ -24,9 +23,10 @@ MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")]
 
 
-def run(netlist, extracted=False):
+def run(netlist, extracted=False, change=None):
     """Prints of block.sp on this block netlist text, and ngspice's exit status. The
-    netlist sits where the deck's include finds it under $ROOT; None leaves it out."""
+    netlist sits where the deck's include finds it under $ROOT; None leaves it out.
+    A change is an (old, new) pair of the deck's text."""
     if SCHEMATIC_INVERTER not in bench_tests.HEADER:
         raise RuntimeError("bench_tests.HEADER no longer includes the schematic inverter")
     header = bench_tests.HEADER
@@ -35,6 +35,10 @@ def run(netlist, extracted=False):
         header = header.replace(SCHEMATIC_INVERTER, "")
         cells = "".join(f".include {ROOT}/build/extracted/{cell}.spice\n" for cell in CELLS)
     body = (ROOT / "benches" / "block.sp").read_text().split("\n", 1)[1]
+    if change is not None:
+        if body.count(change[0]) != 1:
+            raise RuntimeError(f"block.sp holds '{change[0]}' {body.count(change[0])} times")
+        body = body.replace(*change)
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
         if netlist is not None:
@@ -176,6 +180,15 @@ def first_plan_loop():
             and figures["client1_cycles"] <= 1 and figures["client2_cycles"] <= 1)
 
 
+def inverted_channel():
+    """The channels closed by an inverter, out_ack = !out_req, on the committed block."""
+    rtl = (ROOT / "block" / "rtl" / "edra_handshake.v").read_text()
+    figures, status = run(standin(rtl), extracted=True, change=(
+        ".model channel d_inverter(", ".model channel d_buffer("))
+    print(f"    {figures}")
+    return status == 0 and figures.get("client1_cycles") == 0 and figures.get("client2_cycles") == 0
+
+
 def liberty_period(clients):
     """Client 1's cycle time from Liberty at tt, with the deck's closing delays."""
     deck = (ROOT / "benches" / "block.sp").read_text()
@@ -279,6 +292,8 @@ CASES = {
     # the committed block, and the first plan's loop with B of request_N on ackN
     "standin_cycles": standin_cycles,
     "first_plan_loop": first_plan_loop,
+    # out_ack = !out_req holds the second stage, so no token completes
+    "inverted_channel": inverted_channel,
     # client 1's cycle times at tt against an event simulation of Liberty's delays
     "liberty_competing": lambda: liberty_band("client1_competing_ns", "1 2"),
     "liberty_alone": lambda: liberty_band("client1_alone_ns", "1"),

@@ -118,9 +118,12 @@ proc block_liberty::simulate {lib dreq dack stop {clients {1 2}}} {
             dict set load $net [expr {$before + [dict get $cells $cell capacitance $pin]}]
         }
     }
+    # The load inverters' outputs are open in the deck; they take the tables' least load.
     foreach gate $gates {
-        if {![dict exists $load [lindex $gate 3]]} {
-            dict set load [lindex $gate 3] 0.0005
+        foreach net [lindex $gate 3] {
+            if {![dict exists $load $net]} {
+                dict set load $net 0.0005
+            }
         }
     }
     set by_name {}
@@ -141,10 +144,10 @@ proc block_liberty::simulate {lib dreq dack stop {clients {1 2}}} {
     }
     set slews [dict map {net value} $values {expr {$ramp_slew_ns}}]
 
-    # events: time, net, value, slew, cause
+    # events: time, net, value, slew
     set queue {}
     foreach client $clients {
-        lappend queue [list [expr {0.4 * ($client - 1)}] enable$client 1 $ramp_slew_ns {}]
+        lappend queue [list [expr {0.4 * ($client - 1)}] enable$client 1 $ramp_slew_ns]
     }
     set pending {}
     set history {}
@@ -171,7 +174,7 @@ proc block_liberty::simulate {lib dreq dack stop {clients {1 2}}} {
         foreach name [lsort -unique [dict get $readers $net]] {
             lassign [dict get $by_name $name] name cell inputs outputs
             if {$cell eq "edra_mutex_1"} {
-                lappend queue {*}[mutex_events $cells $values $slews $load $inputs $outputs $net $time pending]
+                lappend queue {*}[mutex_events $cells $values $slews $load $net $time pending]
                 continue
             }
             set output $outputs
@@ -203,7 +206,7 @@ proc block_liberty::simulate {lib dreq dack stop {clients {1 2}}} {
                     lassign [arc $cells $cell $pin $output $edge $slew [dict get $load $output]] delay out_slew
                 }
             }
-            set next [list [expr {$time + $delay}] $output $want $out_slew $net]
+            set next [list [expr {$time + $delay}] $output $want $out_slew]
             dict set pending $output $next
             lappend queue $next
         }
@@ -221,7 +224,7 @@ proc block_liberty::arc {cells cell pin output edge slew load} {
 
 # The mutex grants a request while the other grant is low, and passes the grant over
 # when the holder's request falls with the other one up.
-proc block_liberty::mutex_events {cells values slews load inputs outputs net time pendingName} {
+proc block_liberty::mutex_events {cells values slews load net time pendingName} {
     upvar 1 $pendingName pending
     set events {}
     set slew [dict get $slews $net]
@@ -234,15 +237,15 @@ proc block_liberty::mutex_events {cells values slews load inputs outputs net tim
         set other_up [expr {[dict get $values $other_grant] || [dict exists $pending $other_grant]}]
         if {$net eq $mine && $request && !$granted && !$other_up} {
             lassign [arc $cells edra_mutex_1 $pin $grant rise $slew [dict get $load $grant]] delay out_slew
-            lappend events [list [expr {$time + $delay}] $grant 1 $out_slew $net]
+            lappend events [list [expr {$time + $delay}] $grant 1 $out_slew]
         }
         if {$net eq $mine && !$request && [dict get $values $grant]} {
             lassign [arc $cells edra_mutex_1 $pin $grant fall $slew [dict get $load $grant]] delay out_slew
-            lappend events [list [expr {$time + $delay}] $grant 0 $out_slew $net]
+            lappend events [list [expr {$time + $delay}] $grant 0 $out_slew]
             if {[dict get $values $other] && ![dict get $values $other_grant]} {
                 lassign [arc $cells edra_mutex_1 $pin $other_grant rise $slew \
                     [dict get $load $other_grant]] delay out_slew
-                lappend events [list [expr {$time + $delay}] $other_grant 1 $out_slew $net]
+                lappend events [list [expr {$time + $delay}] $other_grant 1 $out_slew]
             }
         }
     }

@@ -1,6 +1,6 @@
-# The handshake block as a subcircuit of cell instances, from its RTL through Yosys,
-# for block.sp before the routed layout exists and for the block bench tests. It has
-# no wiring capacitance. Ports are the RTL's, in the order block/extract.tcl writes.
+# The handshake block as a subcircuit of cell instances, from its RTL through Yosys, for
+# the block bench's tests and for block.sp by hand before a routed layout exists. It has
+# no wiring capacitance. Ports are the RTL's, in the order that block/extract.tcl writes.
 #
 #     tclsh tests/cases/block_bench_netlist.tcl RTL OUT
 
