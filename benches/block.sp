@@ -6,18 +6,18 @@ edra_handshake: full four-phase handshakes of both clients through the routed bl
 
 * Each client answers its ack with req = !ack after dreq, and each output channel answers
 * out_req with out_ack = out_req after dack, through XSPICE gates whose delays do not move
-* with the corner. The 50 ps ramp and the edra_inv_1 that drive each answer add about 60 ps
-* at tt. 300 ps is about the delay of one of our C-elements at tt, so a client answers as
-* quickly as one more stage of logic would. It is also shorter than the block's path from
-* ack up through out_req to hold down (about 0.6 ns at tt), so the mutex request falls on
-* hold and not on the client, and out_ack is up long before the first stage falls. The
-* closing delays then stand once in a cycle, in the client's next request, and the rest
-* of the cycle is the block's own.
+* with the corner. The 50 ps ramp and the edra_inv_1 that drive each answer add about
+* 0.1 ns at tt. 300 ps is about the delay of one of our C-elements at tt, so a client
+* answers as quickly as one more stage of logic would. It is also shorter than the block's
+* path from ack up through out_req to hold down (0.57 ns at tt without wiring), so the
+* mutex request falls on hold and not on the client, and out_ack is up long before the
+* first stage falls. The closing delays then stand once in a cycle, in the client's next
+* request, and the rest of the cycle is the block's own.
 .param dreq=300p dack=300p
 
 * Competing, both clients run for tcompete. Alone, one client runs for talone while the
 * other keeps req low. On the routed block the competing window holds 38 full cycles a
-* client at tt and 26 at ss, and 20 of them allow a competing cycle of about 6 ns.
+* client at tt and 25 at ss, and 20 of them allow a competing cycle of about 6 ns.
 .param tcompete=130n talone=25n
 .csparam tcompete={tcompete} talone={talone}
 
