@@ -11,7 +11,7 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb test signoff check clean
+.PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb block-extract test signoff check clean
 
 all: cells
 
@@ -70,14 +70,12 @@ block: cells
 		cp $(BLOCK_RESULTS)/$$file build/block/ || exit 1; \
 	done
 
-test:
-	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
-
 # the routed block's ODB against our cells, rows and RTL, before signoff
 BLOCK_ODB ?= build/block/6_final.odb
 
 odb-check:
-	EDRA_ODB=$(BLOCK_ODB) $(OPENROAD) -no_init -no_splash -exit block/check_odb.tcl
+	@$(call timed,EDRA_ODB=$(BLOCK_ODB) $(OPENROAD) -no_init -no_splash -exit \
+		block/check_odb.tcl,odb-check); exit $$status
 
 # OpenSTA on the routed block with its parasitics, one corner at a time
 STA ?= sta
@@ -97,6 +95,21 @@ block-sta:
 block-tb:
 	@$(call timed,$(TCLSH) block/tb/run.tcl,block-tb); exit $$status
 
+# The routed block's flat netlist with its wiring capacitance, for benches/block.sp.
+# Magic ends with status 0 even when the script stops on an error, so the stage
+# passes only on the script's last line.
+block-extract:
+	@mkdir -p build/logs build/block
+	@$(call timed,$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/extract.tcl \
+		< /dev/null > build/logs/block-extract.log 2>&1,block-extract); \
+	grep -a '^block-extract:' build/logs/block-extract.log; \
+	grep -q '^block-extract: wrote' build/logs/block-extract.log || status=1; \
+	exit $$status
+
+# test files side by side, TEST_WORKERS at once (nproc by default)
+test:
+	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
+
 # The verdict is repeated after the pending list so that a run ends with it.
 signoff:
 	@mkdir -p build/logs
@@ -106,22 +119,7 @@ signoff:
 	tail -n 1 build/logs/signoff.txt; \
 	exit $$status
 
-check: cells extract lib block odb-check block-tb block-sta test signoff
+check: cells extract lib block odb-check block-tb block-sta block-extract test signoff
 
 clean:
 	rm -rf build
-
-# The routed block's flat netlist with its wiring capacitance, for benches/block.sp.
-# Magic ends with status 0 even when the script stops on an error, so the stage
-# passes only on the script's last line.
-.PHONY: block-extract
-block-extract:
-	@mkdir -p build/logs build/block
-	@$(call timed,$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/extract.tcl \
-		< /dev/null > build/logs/block-extract.log 2>&1,block-extract); \
-	grep -a '^block-extract:' build/logs/block-extract.log; \
-	grep -q '^block-extract: wrote' build/logs/block-extract.log || status=1; \
-	exit $$status
-
-# benches/block.sp in signoff's spec rows includes the extracted block
-signoff: block-extract

@@ -23,10 +23,14 @@ MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")]
 
 
-def run(netlist, extracted=False, change=None):
+WINDOWS = ".param tcompete=130n talone=25n"
+
+
+def run(netlist, extracted=False, change=None, compete="30n"):
     """Prints of block.sp on this block netlist text, and ngspice's exit status. The
     netlist sits where the deck's include finds it under $ROOT; None leaves it out.
-    A change is an (old, new) pair of the deck's text."""
+    A change is an (old, new) pair of the deck's text. The competing run is cut to
+    compete, which is all that a case needs, to keep the tests short."""
     if SCHEMATIC_INVERTER not in bench_tests.HEADER:
         raise RuntimeError("bench_tests.HEADER no longer includes the schematic inverter")
     header = bench_tests.HEADER
@@ -35,6 +39,9 @@ def run(netlist, extracted=False, change=None):
         header = header.replace(SCHEMATIC_INVERTER, "")
         cells = "".join(f".include {ROOT}/build/extracted/{cell}.spice\n" for cell in CELLS)
     body = (ROOT / "benches" / "block.sp").read_text().split("\n", 1)[1]
+    if body.count(WINDOWS) != 1:
+        raise RuntimeError(f"block.sp no longer holds '{WINDOWS}'")
+    body = body.replace(WINDOWS, f".param tcompete={compete} talone=25n")
     if change is not None:
         if body.count(change[0]) != 1:
             raise RuntimeError(f"block.sp holds '{change[0]}' {body.count(change[0])} times")
@@ -160,7 +167,7 @@ def typical():
     """block.sp at tt on the stand-in of the committed RTL, run once."""
     if not TYPICAL:
         rtl = (ROOT / "block" / "rtl" / "edra_handshake.v").read_text()
-        TYPICAL.update(zip(("figures", "status"), run(standin(rtl), extracted=True)))
+        TYPICAL.update(zip(("figures", "status"), run(standin(rtl), extracted=True, compete="70n")))
     return TYPICAL["figures"], TYPICAL["status"]
 
 
