@@ -142,11 +142,67 @@ Verification
      - ``make block-sta`` runs ``block/sta.tcl`` at the three corners
      - every port-to-port path against ``block/constraint.sdc``, with the routed parasitics
 
+After extraction
+----------------
+
+``make block-extract`` has Magic read the routed GDS and write a flat netlist of its 114
+devices with 607 wiring capacitors (``block/extract.tcl``). The extraction fails when it
+finds fewer devices than the cells' schematics hold or loses a port. ``benches/block.sp``
+includes that netlist and closes the loops as the block's users would. Each client answers
+with req = !ack and each output channel with out_ack = out_req, through gates that wait
+300 ps and then an ``edra_inv_1``. The channel takes a buffer, not an inverter, because the
+second stage already inverts its ack. Reset is held for the first 2 ns, and client 2 starts
+0.4 ns after client 1.
+
+The bench counts a cycle only when the client's four edges come in order and its output
+channel has finished a cycle of its own for that token, and it stops counting at the first
+token that breaks the order. Over a 130 ns window with both clients competing it prints
+each client's count, and it prints each client's cycle time alone (the other client idle)
+and competing. The spec rows ``block_cycles_client1`` and ``block_cycles_client2`` of
+``signoff/edra.toml`` require at least 20 cycles of each client at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cycles, client 1 and 2
+     - alone (ns)
+     - competing (ns)
+   * - tt_025C_1v80
+     - 38 and 38
+     - 2.684 and 2.675
+     - 3.255 and 3.254
+   * - ss_100C_1v60
+     - 26 and 25
+     - 3.852 and 3.768
+     - 4.806 and 4.805
+   * - ff_n40C_1v95
+     - 49 and 48
+     - 2.156 and 2.125
+     - 2.576 and 2.576
+
+The figures come from ``signoff sim signoff/edra.toml block --corner CORNER`` at commit
+e2bb5a3. The ff corner has no row and is shown for comparison. Competing, the two clients
+alternate, so each cycle holds one handover of the mutex.
+
+On the first plan's loop the bench counts no cycle for either client. The test
+``block_bench-first_plan_loop`` applies the fault's patch to the RTL, builds the block from
+the cells' extracted netlists without block wiring, and runs the bench on it. The test
+``block_bench-inverted_channel`` does the same with an inverter closing each channel.
+
+As a second calculation, ``tests/cases/block_bench_liberty.tcl`` steps the loop with the
+typical Liberty delays and the bench's closing delays. It gives 2.880 ns for client 1
+competing and 2.386 ns alone. The bench on the same block without wiring comes within 2 %
+of both (``block_bench-liberty_competing`` and ``block_bench-liberty_alone`` hold it within
+10 %), and the routed block is about 13 % slower than the Liberty figure because of its
+wiring.
+
 Timing
 ------
 
 OpenSTA reads the routed netlist with the SPEF that OpenRCX writes at the end of the flow.
 The same SPEF serves all three corners, since the platform has one set of extraction rules.
+The table comes from ``make block-sta`` at commit e2bb5a3.
 Every loop of the block passes through B, so ``block/sta.tcl`` takes ``hold_1/Y`` and
 ``hold_2/Y`` off their nets before the analysis. Disabling those arcs was not enough, because
 OpenSTA then broke the loops itself and one of its cuts fell on the mutex's grant. The
@@ -173,7 +229,9 @@ SDC bounds every port-to-port path by 2 ns.
      - 1.012
 
 The slowest path is the handover. Client 1 drops its request, the mutex grants client 2, and
-its token passes both stages.
+its token passes both stages. It is a little over a third of the competing cycle at each
+corner, since a cycle also waits for the client, the output channel and the token's return
+through B.
 
 Growing the block
 -----------------
