@@ -187,11 +187,11 @@ if {$total < $wanted || [dict get $found nfet] < [dict get $expected nfet]
 # VPB has no net of its own in the block. A well that the taps miss keeps its own.
 set rename [dict create [dict get $supply VPWR] VPWR [dict get $supply VGND] VGND]
 foreach {kind well} {nfet VNB pfet VPB} {
-    set nets [lsort -unique [dict get $bodies $kind]]
-    if {[llength $nets] != 1} {
-        fail "$kind bodies lie on [llength $nets] nets: $nets"
+    set body_nets [lsort -unique [dict get $bodies $kind]]
+    if {[llength $body_nets] != 1} {
+        fail "$kind bodies lie on [llength $body_nets] nets: $body_nets"
     }
-    set net [lindex $nets 0]
+    set net [lindex $body_nets 0]
     if {![dict exists $rename $net]} {
         dict set rename $net $well
     }
