@@ -115,15 +115,20 @@ def run(deck, cells):
         path = pathlib.Path(folder) / "run.sp"
         path.write_text(HEADER + cells + body)
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    figures = {}
-    for line in done.stdout.splitlines():
+    return figures(done.stdout), done.returncode
+
+
+def figures(output):
+    """The figures that a deck printed as name = number."""
+    found = {}
+    for line in output.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if match:
             try:
-                figures[match.group(1)] = float(match.group(2))
+                found[match.group(1)] = float(match.group(2))
             except ValueError:
                 pass
-    return figures, done.returncode
+    return found
 
 
 def near(value, target, tolerance=0.01):

@@ -55,15 +55,7 @@ def run(netlist, extracted=False, change=None, compete="30n"):
         deck.write_text(header + cells + body)
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                               cwd=folder, env=dict(os.environ, ROOT=str(folder)))
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures, done.returncode
+    return bench_tests.figures(done.stdout), done.returncode
 
 
 # counter
