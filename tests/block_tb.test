@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root block tb run.tcl]
 
-# The testbench's checks, driven by hand from tests/cases/block_tb_checks.sv, are built
+# The testbench's checks, driven case by case from tests/cases/block_tb_checks.sv, are built
 # once for the file.
 proc case_binary {} {
     global root

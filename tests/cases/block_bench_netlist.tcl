@@ -1,5 +1,5 @@
 # The handshake block as a subcircuit of cell instances, from its RTL through Yosys, for
-# the block bench's tests and for block.sp by hand before a routed layout exists. It has
+# the block bench's tests and for runs of block.sp before a routed layout exists. It has
 # no wiring capacitance. Ports are the RTL's, in the order that block/extract.tcl writes.
 #
 #     tclsh tests/cases/block_bench_netlist.tcl RTL OUT

@@ -70,4 +70,4 @@ We build with `--no-sched-zero-delay`, since no delay of ours is zero, and Veril
 
 The cells switch in zero time, so the testbench cannot see a race between cells. A first stage fed from `out_reqN_b` instead of `holdN` passes here, because B follows the inverse of S2 at once. That hazard needs a bench with the cells' delays. Reset is applied only at the start, so a second stage without reset also passes here.
 
-`tests/block_tb.test` drives the checks by hand from `tests/cases/block_tb_checks.sv`, a case a run, and `tests/faults/first_plan_loop.patch` moves B of both `edra_ac2_1` to the first stage, where the watchdog stops every seed.
+`tests/block_tb.test` drives each check with a case of its own from `tests/cases/block_tb_checks.sv`, a case a run, and `tests/faults/first_plan_loop.patch` moves B of both `edra_ac2_1` to the first stage, where the watchdog stops every seed.
