@@ -108,14 +108,23 @@ def planted(grant, share):
                  f"VP pulse VGND {pulse}\nBP {grant} VGND V=V(inner)+V(pulse)\n")
 
 
-def run(deck, cells):
+def run(deck, cells, header=HEADER):
     """Prints of a deck with these cells, and ngspice's exit status."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "run.sp"
-        path.write_text(HEADER + cells + body)
+        path.write_text(header + cells + body)
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     return figures(done.stdout), done.returncode
+
+
+def sample(ac2):
+    """Figures of celem.sp as a mismatch sample, with the other two C-elements held."""
+    header = HEADER.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    if header == HEADER:
+        raise RuntimeError("HEADER no longer sets MC_MM_SWITCH")
+    found, status = run("celem.sp", celem(ac2=ac2), header)
+    return found if status == 0 else {}
 
 
 def figures(output):
@@ -155,6 +164,12 @@ CASES = {
     "c2r_hold_apart": lambda: near(
         run("celem.sp", celem(c2=[(3, 0.11)], c2r=[(37, 0.05)]))[0].get("c2r_1_hold"), 0.05),
     # edra_ac2_1 switches only if Y gets under a tenth of VDD in both orders
+    # a mismatch sample, which measures switch_ac2_1 alone
+    "ac2_sample_figures": lambda: sorted(sample(ac2_output(0.09, 0.09))) == [
+        "ac2_1_switch_low", "ac2_1_switches"],
+    "ac2_sample_past_second": lambda: sample(ac2_output(0.0, 0.11)).get("ac2_1_switches") == 0,
+    "ac2_sample_low_first": lambda: near(sample(ac2_output(0.05, 0.03)).get("ac2_1_switch_low"), 0.05),
+    "ac2_sample_low_last": lambda: near(sample(ac2_output(0.03, 0.05)).get("ac2_1_switch_low"), 0.05),
     "ac2_switch_under": lambda: run("celem.sp", celem(ac2=ac2_output(0.09, 0.09)))[0].get("ac2_1_switches") == 1,
     "ac2_switch_past_first": lambda: run("celem.sp", celem(ac2=ac2_output(0.11, 0.0)))[0].get("ac2_1_switches") == 0,
     "ac2_switch_past_second": lambda: run("celem.sp", celem(ac2=ac2_output(0.0, 0.11)))[0].get("ac2_1_switches") == 0,

@@ -47,13 +47,41 @@ XaB sb2 0 0 vdd vdd ab edra_inv_1
 Xa aa ab 0 0 vdd vdd ay edra_ac2_1
 XaL ay 0 0 vdd vdd al edra_inv_1
 
+* A mismatch sample serves only switch_ac2_1, whose windows end at 21.9 ns, so such a
+* run stops there and measures nothing else. The hold rows take no samples.
+.csparam mismatch={MC_MM_SWITCH}
+
 .control
 set num_threads=1
 * The step is held to 10 ps. Against 5 ps it reads the held outputs' peaks up to 1.5 %
 * lower at ff and takes half the time, which the 90 samples of switch_ac2_1 need.
-tran 1p 40n 0 10p
+if mismatch = 0
+  tran 1p 40n 0 10p
+else
+  tran 1p 22n 0 10p
+end
 let vs = vecmax(v(vdd))
 
+* edra_ac2_1 from Y = 1 to A = B = 0, with B falling last and with A falling last
+meas tran s1 min v(ay) from=16n to=17.9n > /dev/null
+meas tran s2 min v(ay) from=20n to=21.9n > /dev/null
+let switches = 0
+if s1 < 0.1 * vs
+  if s2 < 0.1 * vs
+    let switches = 1
+  end
+end
+* The higher of the two lows, as a share of VDD, shows how near a sample came to the
+* limit of switches.
+let low = s1 / vs
+if s2 > s1
+  let low = s2 / vs
+end
+echo celem: ac2_1 lowest Y after A = B = 0 $&s1 V and $&s2 V
+echo ac2_1_switches = $&switches
+echo ac2_1_switch_low = $&low
+
+if mismatch = 0
 * held Y = 0 of edra_c2_1, B then A toggling
 meas tran c1 max v(cy) from=1.9n to=5.9n > /dev/null
 meas tran c2 max v(cy) from=5.9n to=11.9n > /dev/null
@@ -87,25 +115,15 @@ let ahold = vector(2)
 let ahold[0] = a1 / vs
 let ahold[1] = (vs - a2) / vs
 
-* edra_ac2_1 from Y = 1 to A = B = 0, with B falling last and with A falling last
-meas tran s1 min v(ay) from=16n to=17.9n > /dev/null
-meas tran s2 min v(ay) from=20n to=21.9n > /dev/null
-let switches = 0
-if s1 < 0.1 * vs
-  if s2 < 0.1 * vs
-    let switches = 1
-  end
-end
-
 let c2hold = vecmax(chold)
 let c2rhold = vecmax(rhold)
 let ac2hold = vecmax(ahold)
 echo celem: c2_1 windows $&chold
 echo celem: c2r_1 windows $&rhold
-echo celem: ac2_1 windows $&ahold, lowest Y after A = B = 0 $&s1 V and $&s2 V
+echo celem: ac2_1 windows $&ahold
 echo c2_1_hold = $&c2hold
 echo c2r_1_hold = $&c2rhold
 echo ac2_1_hold = $&ac2hold
-echo ac2_1_switches = $&switches
+end
 .endc
 .end
