@@ -381,6 +381,12 @@ corners and, where a row has them, over the 30 mismatch samples at each corner, 
      - 68.1 ps
      - ss_100C_1v60
 
+A mismatch sample of ``benches/celem.sp`` serves only ``switch_ac2_1``, so it stops after
+``edra_ac2_1``'s switching windows and prints that figure with the nearer of the two lows
+beside it. The hold rows come from the runs without mismatch. The rows
+``block_cycles_client1`` and ``block_cycles_client2`` of the routed handshake block are ours
+rather than the specification's, and ``doc/block.rst`` gives their values.
+
 The time constant meets the stretch row at tt (39.7 ps) and ff (25.9 ps) and misses it at
 ss, where the latch is already as wide as the frame allows. It stands in ``signoff/pending``
 with that value. The reset delay at ss leaves 45 ps, and most of it is Y falling through the
