@@ -224,15 +224,22 @@ def mutex_no_arbiter():
     return status == 0 and figures.get("exclusive") == 0 and "tau_ps" not in figures
 
 
-def main():
-    names = sys.argv[1:] or list(CASES)
-    unknown = [name for name in names if name not in CASES]
+def main(cases=None, program="bench_tests"):
+    """Runs the named cases, or all, and prints ok or FAIL for each. A case that raises
+    one of the errors a run can meet fails with its message."""
+    cases = CASES if cases is None else cases
+    names = sys.argv[1:] or list(cases)
+    unknown = [name for name in names if name not in cases]
     if unknown:
-        sys.exit(f"bench_tests: no case {', '.join(unknown)}")
+        sys.exit(f"{program}: no case {', '.join(unknown)}")
     failed = []
     for name in names:
-        ok = bool(CASES[name]())
-        print(f"{'ok  ' if ok else 'FAIL'} {name}")
+        try:
+            ok = bool(cases[name]())
+        except (OSError, RuntimeError, ValueError, KeyError, subprocess.CalledProcessError) as error:
+            print(f"    {error}")
+            ok = False
+        print(f"{'ok  ' if ok else 'FAIL'} {name}", flush=True)
         if not ok:
             failed.append(name)
     print(f"{len(names) - len(failed)} passed, {len(failed)} failed")

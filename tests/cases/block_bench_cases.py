@@ -308,24 +308,5 @@ CASES = {
 }
 
 
-def main():
-    names = sys.argv[1:] or list(CASES)
-    unknown = [name for name in names if name not in CASES]
-    if unknown:
-        sys.exit(f"block_bench_cases: no case {', '.join(unknown)}")
-    failed = []
-    for name in names:
-        try:
-            ok = bool(CASES[name]())
-        except (OSError, RuntimeError, ValueError, KeyError, subprocess.CalledProcessError) as error:
-            print(f"    {error}")
-            ok = False
-        print(f"{'ok  ' if ok else 'FAIL'} {name}", flush=True)
-        if not ok:
-            failed.append(name)
-    print(f"{len(names) - len(failed)} passed, {len(failed)} failed")
-    sys.exit(1 if failed else 0)
-
-
 if __name__ == "__main__":
-    main()
+    bench_tests.main(CASES, "block_bench_cases")
