@@ -1,0 +1,150 @@
+# Rectangles for the audit's checks. A rectangle is {x0 y0 x1 y1} in whole database units
+# with x0 < x1 and y0 < y1. A shape list is a list of rectangles that do not overlap, as
+# the geometry tables give a merged layer. Lengths stay integers until a finding is
+# written, so that equal edges compare equal.
+
+namespace eval audit::geom {}
+
+# flat table list to rectangles
+
+proc audit::geom::rects {flat} {
+    if {[llength $flat] % 4} {
+        error "a rectangle list needs four numbers a rectangle, not [llength $flat]"
+    }
+    set result {}
+    foreach {x0 y0 x1 y1} $flat {
+        foreach value [list $x0 $y0 $x1 $y1] {
+            if {![string is entier -strict $value]} {
+                error "rectangle coordinate '$value' is not a whole number of database units"
+            }
+        }
+        if {$x0 >= $x1 || $y0 >= $y1} {
+            error "rectangle $x0 $y0 $x1 $y1 is empty"
+        }
+        lappend result [list $x0 $y0 $x1 $y1]
+    }
+    return $result
+}
+
+proc audit::geom::area {shapes} {
+    set total 0
+    foreach rect $shapes {
+        lassign $rect x0 y0 x1 y1
+        incr total [expr {($x1 - $x0) * ($y1 - $y0)}]
+    }
+    return $total
+}
+
+proc audit::geom::bbox {shapes} {
+    if {[llength $shapes] == 0} {
+        return {}
+    }
+    lassign [lindex $shapes 0] left bottom right top
+    foreach rect $shapes {
+        lassign $rect x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# overlap of two rectangles, or {} when they only touch or are apart
+proc audit::geom::overlap {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set x0 [expr {max($ax0, $bx0)}]
+    set y0 [expr {max($ay0, $by0)}]
+    set x1 [expr {min($ax1, $bx1)}]
+    set y1 [expr {min($ay1, $by1)}]
+    if {$x0 >= $x1 || $y0 >= $y1} {
+        return {}
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc audit::geom::and {shapes others} {
+    set result {}
+    foreach a $shapes {
+        foreach b $others {
+            set piece [overlap $a $b]
+            if {[llength $piece]} {
+                lappend result $piece
+            }
+        }
+    }
+    return $result
+}
+
+# a minus b as up to four rectangles: full-width bands below and above, sides between
+proc audit::geom::cut {a b} {
+    set piece [overlap $a $b]
+    if {[llength $piece] == 0} {
+        return [list $a]
+    }
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $piece x0 y0 x1 y1
+    set result {}
+    if {$ay0 < $y0} {
+        lappend result [list $ax0 $ay0 $ax1 $y0]
+    }
+    if {$y1 < $ay1} {
+        lappend result [list $ax0 $y1 $ax1 $ay1]
+    }
+    if {$ax0 < $x0} {
+        lappend result [list $ax0 $y0 $x0 $y1]
+    }
+    if {$x1 < $ax1} {
+        lappend result [list $x1 $y0 $ax1 $y1]
+    }
+    return $result
+}
+
+proc audit::geom::not {shapes others} {
+    set result $shapes
+    foreach b $others {
+        set next {}
+        foreach a $result {
+            lappend next {*}[cut $a $b]
+        }
+        set result $next
+    }
+    return $result
+}
+
+# Shapes of two lists may overlap each other; the union is made disjoint first.
+proc audit::geom::or {shapes others} {
+    return [concat $shapes [not $others $shapes]]
+}
+
+proc audit::geom::same {shapes others} {
+    expr {[llength [not $shapes $others]] == 0 && [llength [not $others $shapes]] == 0}
+}
+
+# Euclidean distance between two rectangles, 0 when they touch or overlap
+proc audit::geom::distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0, max($bx0 - $ax1, $ax0 - $bx1))}]
+    set dy [expr {max(0, max($by0 - $ay1, $ay0 - $by1))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# units
+
+proc audit::geom::to_dbu {um dbu} {
+    return [expr {round($um / $dbu)}]
+}
+
+proc audit::geom::to_um {value dbu} {
+    return [format %.3f [expr {$value * $dbu}]]
+}
+
+proc audit::geom::rect_um {rect dbu} {
+    set result {}
+    foreach value $rect {
+        lappend result [to_um $value $dbu]
+    }
+    return $result
+}

@@ -1,0 +1,49 @@
+# The kit's high-density library, as the PDK ships it. The frame below is the one most of
+# its cells keep, and the audit reports where a cell departs from it without gating.
+
+set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+
+dict set library name sky130_fd_sc_hd
+dict set library report_only 1
+dict set library rules [file join $here .. rules sky130.tcl]
+source [file join $here sky130_layers.tcl]
+
+# views; the ef cells (fills and decaps of the same frame) come in a LEF of their own
+dict set library gds [list [file join $kit gds sky130_fd_sc_hd.gds]]
+dict set library lef [list \
+    [file join $kit lef sky130_fd_sc_hd.lef] \
+    [file join $kit lef sky130_ef_sc_hd.lef]]
+dict set library technology_lef [list [file join $kit techlef sky130_fd_sc_hd__nom.tlef]]
+dict set library spice [list [file join $kit spice sky130_fd_sc_hd.spice]]
+dict set library liberty [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+
+# site, rows and tracks, as the kit's technology LEF and OpenROAD's sky130hd platform give them
+dict set library sites {
+    unithd {width 0.46 height 2.72 rows 1}
+    unithddbl {width 0.46 height 5.44 rows 2}
+}
+dict set library row_height 2.72
+dict set library tracks {
+    li1 {vertical 0.46 0.23}
+    met1 {both 0.34 0.17}
+    met2 {both 0.46 0.23}
+    met3 {both 0.68 0.34}
+    met4 {both 0.92 0.46}
+    met5 {both 3.40 1.70}
+}
+
+# wells and implants: y range in one row, and how far past the cell's sides
+dict set library wells {
+    nwell {y {1.305 2.91} overhang 0.19}
+    psdm {y {1.355 2.91} overhang 0}
+    nsdm {y {-0.19 1.015} overhang 0}
+}
+
+# supplies and taps
+dict set library supplies {power VPWR ground VGND nwell VPB pwell VNB}
+dict set library tap_cells {
+    sky130_fd_sc_hd__tapvpwrvgnd_1 {
+        taps {n VPWR p VGND}
+        implants {psdm {{0.19 0.975} {2.53 2.91}} nsdm {{-0.19 0.19} {1.395 2.53}}}
+    }
+}
