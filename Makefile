@@ -11,7 +11,8 @@ export PYTHON_EXE
 timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb block-extract test signoff check clean
+.PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb block-extract audit audit-edra \
+	audit-hd test signoff check clean
 
 all: cells
 
@@ -106,6 +107,20 @@ block-extract:
 	grep -q '^block-extract: wrote' build/logs/block-extract.log || status=1; \
 	exit $$status
 
+# The audit of our library, whose findings gate, and of the kit's hd library, whose
+# findings are reported only. Neither rebuilds what it reads, so a damaged copy of a
+# built view stays damaged for the audit.
+audit: audit-edra audit-hd
+
+audit-edra:
+	@$(call timed,$(TCLSH) audit/edra.tcl audit/libraries/edra.tcl build/audit/edra,audit-edra); \
+	exit $$status
+
+audit-hd:
+	@$(call timed,$(TCLSH) audit/edra.tcl audit/libraries/sky130_fd_sc_hd.tcl \
+		build/audit/sky130_fd_sc_hd,audit-hd); \
+	exit $$status
+
 # test files side by side, TEST_WORKERS at once (nproc by default)
 test:
 	@$(call timed,$(TCLSH) tests/run.tcl,test); exit $$status
@@ -119,7 +134,7 @@ signoff:
 	tail -n 1 build/logs/signoff.txt; \
 	exit $$status
 
-check: cells extract lib block odb-check block-tb block-sta block-extract test signoff
+check: cells extract lib block odb-check block-tb block-sta block-extract audit test signoff
 
 clean:
 	rm -rf build

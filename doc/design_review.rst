@@ -27,14 +27,19 @@ Findings of the plan's review
        a band. All three readers found it.
      - Each layer keeps its own half-rule keep-out from every edge (diffusion 0.135, poly 0.105,
        li1 0.085, met1 0.07 um).
-     - The audit's abutment tests, not built yet (pending row ``audit:abutment``).
+     - Frame layers are held to their positions by the audit's wells check now
+       (``tests/audit_wells.test`` and the damaged copy ``well_short``). The keep-out itself
+       and the test with ``edra_inv_1`` and hd inv_1 come with the abutment check, the
+       audit's second part (pending row ``audit:abutment``).
    * - 2
      - Edge-profile classes save almost nothing
      - medium
      - The 874 hd edges give 806 profiles, so 649,636 class pairs against 763,876 junctions,
        49 s on one core.
      - Each edge is checked once, and only edges that break the keep-out get pair checks.
-     - The hd audit run's report of both counts, not built yet (pending row ``audit:abutment``).
+     - The hd audit run's report of both counts, which comes with the abutment check in the
+       audit's second part (pending row ``audit:abutment``). The first part's hd run reads
+       every cell's shapes once, in one KLayout process, which the edge checks will use.
    * - 3
      - Pin access depends on where the cell is placed
      - medium
@@ -42,7 +47,9 @@ Findings of the plan's review
        points at site 0 and none at site 1.
      - Access is counted on horizontal met1 tracks, and from vertical ones at the worst of the
        37 positions in R0 and MY.
-     - The audit's tracks tests, not built yet (pending row ``audit:tracks``).
+     - The audit's tracks tests, which come with the tracks check in the audit's second part
+       (pending row ``audit:tracks``). The first part's grid check holds every cell to whole
+       sites with its origin at (0, 0), which the 37 positions assume.
    * - 4
      - The electrical check cannot measure state-holding cells
      - high

@@ -6,6 +6,7 @@ set frame [edra::geom::read_frame [file join $root layout frame.tcl]]
 
 dict set library name edra
 dict set library report_only 0
+dict set library kit sky130A
 dict set library rules [file join $here .. rules sky130.tcl]
 source [file join $here sky130_layers.tcl]
 

@@ -1,21 +1,21 @@
 # The kit's high-density library, as the PDK ships it. The frame below is the one most of
 # its cells keep, and the audit reports where a cell departs from it without gating.
 
-set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
-
 dict set library name sky130_fd_sc_hd
 dict set library report_only 1
+dict set library kit sky130A
+set views [file join $::env(PDK_ROOT) [dict get $library kit] libs.ref sky130_fd_sc_hd]
 dict set library rules [file join $here .. rules sky130.tcl]
 source [file join $here sky130_layers.tcl]
 
 # views; the ef cells (fills and decaps of the same frame) come in a LEF of their own
-dict set library gds [list [file join $kit gds sky130_fd_sc_hd.gds]]
+dict set library gds [list [file join $views gds sky130_fd_sc_hd.gds]]
 dict set library lef [list \
-    [file join $kit lef sky130_fd_sc_hd.lef] \
-    [file join $kit lef sky130_ef_sc_hd.lef]]
-dict set library technology_lef [list [file join $kit techlef sky130_fd_sc_hd__nom.tlef]]
-dict set library spice [list [file join $kit spice sky130_fd_sc_hd.spice]]
-dict set library liberty [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    [file join $views lef sky130_fd_sc_hd.lef] \
+    [file join $views lef sky130_ef_sc_hd.lef]]
+dict set library technology_lef [list [file join $views techlef sky130_fd_sc_hd__nom.tlef]]
+dict set library spice [list [file join $views spice sky130_fd_sc_hd.spice]]
+dict set library liberty [file join $views lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 
 # site, rows and tracks, as the kit's technology LEF and OpenROAD's sky130hd platform give them
 dict set library sites {
