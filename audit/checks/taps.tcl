@@ -1,0 +1,467 @@
+# Taps: the tap cells hold both taps, contacted and on their rails, no other cell holds a
+# tap, and in each placed DEF no device is farther from a tap of its own well than the
+# latch-up limit.
+
+namespace eval audit::check {}
+namespace eval audit::check::taps {}
+
+proc audit::check::taps {library tables} {
+    namespace eval taps {variable findings {} ran {} not_run {}}
+    set dbu [taps::dbu $tables]
+    set cells [taps::need $tables cells "the geometry tables"]
+    set tap_cells [taps::need $library tap_cells "the description"]
+    set supplies [taps::need $library supplies "the description"]
+    foreach name {tap diff nwell licon} {
+        taps::need $library [list layers $name] "the description"
+    }
+
+    # tap cells
+    foreach cell [lsort [dict keys $tap_cells]] {
+        if {![dict exists $cells $cell]} {
+            error "taps: tap cell $cell of the description is not in the geometry tables"
+        }
+        taps::tap_cell $cell [dict get $cells $cell] [dict get $tap_cells $cell] $supplies $dbu
+    }
+    lappend taps::ran "tap cells: [dict size $tap_cells] judged ([join [lsort [dict keys $tap_cells]] {, }]),\
+        each for an n tap on its power net and a p tap on its ground net, both contacted"
+
+    # tapless cells
+    set searched 0
+    set lef_only 0
+    foreach cell [lsort [dict keys $cells]] {
+        if {[dict exists $tap_cells $cell]} {
+            continue
+        }
+        set entry [dict get $cells $cell]
+        if {![taps::flag $cell $entry gds]} {
+            incr lef_only
+            continue
+        }
+        if {![taps::flag $cell $entry top]} {
+            continue
+        }
+        incr searched
+        taps::tapless $cell $entry $dbu
+    }
+    lappend taps::ran "tapless cells: $searched top cells searched for tap shapes"
+    if {$lef_only} {
+        lappend taps::not_run "tapless cells: $lef_only cells with no GDS cell not searched for tap shapes"
+    }
+
+    # placed DEFs
+    set named {}
+    if {[dict exists $library placed]} {
+        set named [dict get $library placed]
+    }
+    if {[llength $named] == 0} {
+        lappend taps::not_run "placed DEF: none named in the description"
+    } else {
+        set limits {}
+        foreach rule {LU.2 LU.3} {
+            set value [taps::need $library [list rules $rule value] "the description's rules"]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "taps: rule $rule value '$value' is not a positive length"
+            }
+            dict set limits $rule [audit::geom::to_dbu $value $dbu]
+        }
+        set placed [taps::need $tables placed "the geometry tables"]
+        foreach path $named {
+            taps::placed $path [taps::def_entry $placed $path] $cells $limits $dbu
+        }
+        lappend taps::not_run "placed DEF: a tap's growth is not stopped at the edge of its well as\
+            in the kit's Magic deck, so a tap may count for a device across a gap in the well"
+    }
+
+    return [dict create findings $taps::findings ran $taps::ran not_run $taps::not_run]
+}
+
+# reading the inputs
+
+proc audit::check::taps::need {dictionary keys what} {
+    if {![dict exists $dictionary {*}$keys]} {
+        error "taps: [join $keys { }] is missing from $what"
+    }
+    return [dict get $dictionary {*}$keys]
+}
+
+proc audit::check::taps::dbu {tables} {
+    set dbu [need $tables dbu "the geometry tables"]
+    if {![string is double -strict $dbu] || $dbu <= 0} {
+        error "taps: database unit '$dbu' is not a positive number"
+    }
+    return $dbu
+}
+
+proc audit::check::taps::flag {cell entry key} {
+    if {![dict exists $entry $key] || [dict get $entry $key] ni {0 1}} {
+        error "taps: cell $cell has no $key flag of 0 or 1 in the geometry tables"
+    }
+    return [dict get $entry $key]
+}
+
+# Every GDS cell has at least its boundary, so a GDS cell with no layers at all is a
+# table that lost them, not an empty cell.
+proc audit::check::taps::layers {cell entry} {
+    if {![dict exists $entry layers]} {
+        error "taps: GDS cell $cell has no layers in the geometry tables"
+    }
+    return [dict get $entry layers]
+}
+
+proc audit::check::taps::shapes {cell layers layer} {
+    if {![dict exists $layers $layer]} {
+        return {}
+    }
+    set value [dict get $layers $layer]
+    if {[catch {audit::geom::rects [concat {*}$value]} result]} {
+        error "taps: cell $cell layer $layer: $result"
+    }
+    return $result
+}
+
+proc audit::check::taps::net_shapes {cell entry net layer} {
+    if {![dict exists $entry nets $net $layer]} {
+        return {}
+    }
+    shapes $cell [dict get $entry nets $net] $layer
+}
+
+proc audit::check::taps::outline {cell entry} {
+    set boundary [shapes $cell [layers $cell $entry] boundary]
+    if {[llength $boundary]} {
+        return [audit::geom::bbox $boundary]
+    }
+    set all {}
+    dict for {layer value} [layers $cell $entry] {
+        lappend all {*}[shapes $cell [layers $cell $entry] $layer]
+    }
+    return [audit::geom::bbox $all]
+}
+
+proc audit::check::taps::finding {cell item measured limit place dbu} {
+    variable findings
+    lappend findings [dict create cell $cell check taps item $item measured $measured \
+        limit $limit place [audit::geom::rect_um $place $dbu]]
+}
+
+proc audit::check::taps::area_um2 {area dbu} {
+    set decimals 0
+    while {$decimals < 9 && abs($dbu * 10 ** $decimals - round($dbu * 10 ** $decimals)) > 1e-9} {
+        incr decimals
+    }
+    format %.[expr {2 * $decimals}]f [expr {$area * $dbu * $dbu}]
+}
+
+# Rectangles that overlap or share a stretch of edge form one shape; rectangles that
+# meet only at a corner do not.
+proc audit::check::taps::groups {rects} {
+    set count [llength $rects]
+    for {set i 0} {$i < $count} {incr i} {
+        set parent($i) $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rects $i] ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $rects $j] bx0 by0 bx1 by1
+            set x [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+            set y [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {$x < 0 || $y < 0 || ($x == 0 && $y == 0)} {
+                continue
+            }
+            set a [root parent $i]
+            set b [root parent $j]
+            if {$a != $b} {
+                set parent($b) $a
+            }
+        }
+    }
+    set members {}
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend members [root parent $i] [lindex $rects $i]
+    }
+    return [dict values $members]
+}
+
+proc audit::check::taps::root {array_name i} {
+    upvar 1 $array_name parent
+    while {$parent($i) != $i} {
+        set i $parent($i)
+    }
+    return $i
+}
+
+# tap cells
+
+proc audit::check::taps::tap_cell {cell entry stated supplies dbu} {
+    if {![flag $cell $entry gds]} {
+        error "taps: tap cell $cell has no GDS cell in the geometry tables"
+    }
+    set layers [layers $cell $entry]
+    set tap [shapes $cell $layers tap]
+    set nwell [shapes $cell $layers nwell]
+    set licon [shapes $cell $layers licon]
+    set kinds [dict create n [audit::geom::and $tap $nwell] p [audit::geom::not $tap $nwell]]
+
+    foreach kind {n p} {
+        set net [need $stated [list taps $kind] "tap cell $cell of the description"]
+        if {$net ni [dict values $supplies]} {
+            error "taps: tap cell $cell states its $kind tap on $net, which is not a supply of the description"
+        }
+        set groups [groups [dict get $kinds $kind]]
+        if {[llength $groups] == 0} {
+            finding $cell "$kind tap" 0 1 [outline $cell $entry] $dbu
+            continue
+        }
+        foreach group $groups {
+            set place [audit::geom::bbox $group]
+            if {[llength [audit::geom::and $group $licon]] == 0} {
+                finding $cell "$kind tap not contacted" none licon $place $dbu
+            }
+            if {[llength [audit::geom::and $group [net_shapes $cell $entry $net tap]]]} {
+                continue
+            }
+            set on {}
+            if {[dict exists $entry nets]} {
+                foreach other [lsort [dict keys [dict get $entry nets]]] {
+                    if {[llength [audit::geom::and $group [net_shapes $cell $entry $other tap]]]} {
+                        lappend on $other
+                    }
+                }
+            }
+            if {[llength $on] == 0} {
+                set on none
+            }
+            finding $cell "$kind tap not on $net" [join $on { }] $net $place $dbu
+        }
+    }
+}
+
+# tapless cells
+
+proc audit::check::taps::tapless {cell entry dbu} {
+    set tap [shapes $cell [layers $cell $entry] tap]
+    foreach group [groups $tap] {
+        finding $cell "tap in tapless cell" [area_um2 [audit::geom::area $group] $dbu] 0 \
+            [audit::geom::bbox $group] $dbu
+    }
+}
+
+# placed DEFs
+
+proc audit::check::taps::def_entry {placed path} {
+    if {[dict exists $placed $path]} {
+        return [dict get $placed $path]
+    }
+    foreach key [dict keys $placed] {
+        if {[file normalize $key] eq [file normalize $path]} {
+            return [dict get $placed $key]
+        }
+    }
+    error "taps: placed DEF $path of the description is not in the geometry tables"
+}
+
+# DEF orientation of a point about the origin, as OpenROAD's DEF reader applies it
+proc audit::check::taps::turn {orient x y} {
+    switch -- $orient {
+        N {list $x $y}
+        S {list [expr {-$x}] [expr {-$y}]}
+        FN {list [expr {-$x}] $y}
+        FS {list $x [expr {-$y}]}
+        W {list [expr {-$y}] $x}
+        E {list $y [expr {-$x}]}
+        FW {list $y $x}
+        FE {list [expr {-$y}] [expr {-$x}]}
+        default {error "taps: orientation '$orient' is not one of DEF's N S FN FS E W FE FW"}
+    }
+}
+
+proc audit::check::taps::turn_rect {orient rect} {
+    lassign $rect x0 y0 x1 y1
+    lassign [turn $orient $x0 $y0] ax ay
+    lassign [turn $orient $x1 $y1] bx by
+    list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
+}
+
+# A master's rectangles as placed at (0, 0) in an orientation: turned about the cell's
+# origin, then moved so that the turned outline's lower left sits on the placement point.
+proc audit::check::taps::orient_rects {orient outline rects} {
+    lassign [turn_rect $orient $outline] left bottom
+    set result {}
+    foreach rect $rects {
+        lassign [turn_rect $orient $rect] x0 y0 x1 y1
+        lappend result [list [expr {$x0 - $left}] [expr {$y0 - $bottom}] \
+            [expr {$x1 - $left}] [expr {$y1 - $bottom}]]
+    }
+    return $result
+}
+
+proc audit::check::taps::shift {rects dx dy} {
+    set result {}
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        lappend result [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+    return $result
+}
+
+# A master's devices and taps split by its own nwell: p diffusion and n taps inside,
+# n diffusion and p taps outside.
+proc audit::check::taps::master {cell entry} {
+    if {![flag $cell $entry gds]} {
+        error "taps: placed master $cell has no GDS cell in the geometry tables"
+    }
+    if {![dict exists $entry lefoutline]} {
+        error "taps: placed master $cell has no LEF outline in the geometry tables"
+    }
+    set outline [lindex [audit::geom::rects [dict get $entry lefoutline]] 0]
+    set layers [layers $cell $entry]
+    set diff [shapes $cell $layers diff]
+    set tap [shapes $cell $layers tap]
+    set nwell [shapes $cell $layers nwell]
+    dict create outline $outline \
+        ndiff [audit::geom::not $diff $nwell] pdiff [audit::geom::and $diff $nwell] \
+        ntap [audit::geom::and $tap $nwell] ptap [audit::geom::not $tap $nwell]
+}
+
+# The square growth that LU.2 and LU.3 apply: the least d in database units for which
+# the taps, each grown by d on every side, cover the whole device. One tap alone gives
+# an upper bound, and only taps nearer than that bound can help, so the search runs on
+# those few.
+proc audit::check::taps::reach {device taps} {
+    lassign $device x0 y0 x1 y1
+    set bound {}
+    foreach tap $taps {
+        lassign $tap tx0 ty0 tx1 ty1
+        set d [expr {max(0, $tx0 - $x0, $x1 - $tx1, $ty0 - $y0, $y1 - $ty1)}]
+        if {$bound eq {} || $d < $bound} {
+            set bound $d
+        }
+    }
+    set near {}
+    foreach tap $taps {
+        lassign $tap tx0 ty0 tx1 ty1
+        if {max($tx0 - $x1, $x0 - $tx1, $ty0 - $y1, $y0 - $ty1) < $bound} {
+            lappend near $tap
+        }
+    }
+    set low -1
+    set high $bound
+    while {$high - $low > 1} {
+        set d [expr {($low + $high) / 2}]
+        set grown {}
+        foreach tap $near {
+            lassign $tap tx0 ty0 tx1 ty1
+            lappend grown [list [expr {$tx0 - $d}] [expr {$ty0 - $d}] [expr {$tx1 + $d}] [expr {$ty1 + $d}]]
+        }
+        if {[llength [audit::geom::not [list $device] $grown]]} {
+            set low $d
+        } else {
+            set high $d
+        }
+    }
+    return $high
+}
+
+proc audit::check::taps::placed {path entry cells limits dbu} {
+    if {![dict exists $entry instances]} {
+        error "taps: placed DEF $path has no instances in the geometry tables"
+    }
+
+    # devices and taps in DEF coordinates
+    set masters {}
+    set oriented {}
+    set devices {n {} p {}}
+    set taps {n {} p {}}
+    set count 0
+    foreach instance [dict get $entry instances] {
+        if {[llength $instance] != 5} {
+            error "taps: placed DEF $path: instance '$instance' is not NAME MASTER X Y ORIENT"
+        }
+        lassign $instance name cell x y orient
+        if {![string is entier -strict $x] || ![string is entier -strict $y]} {
+            error "taps: placed DEF $path: instance $name is placed at '$x $y', not in database units"
+        }
+        if {![dict exists $cells $cell]} {
+            error "taps: placed DEF $path: instance $name has master $cell, which is not in the geometry tables"
+        }
+        if {![dict exists $masters $cell]} {
+            dict set masters $cell [master $cell [dict get $cells $cell]]
+        }
+        if {![dict exists $oriented $cell,$orient]} {
+            set shapes [dict get $masters $cell]
+            set outline [dict get $shapes outline]
+            set turned {}
+            foreach kind {ndiff pdiff ntap ptap} {
+                dict set turned $kind [orient_rects $orient $outline [dict get $shapes $kind]]
+            }
+            dict set oriented $cell,$orient $turned
+        }
+        set turned [dict get $oriented $cell,$orient]
+        foreach kind {n p} {
+            foreach rect [shift [dict get $turned ${kind}diff] $x $y] {
+                dict lappend devices $kind [list $name $cell $rect]
+            }
+            dict lappend taps $kind {*}[shift [dict get $turned ${kind}tap] $x $y]
+        }
+        incr count
+    }
+
+    # distances
+    set counts {}
+    set rules {LU.2 {n p} LU.3 {p n}}
+    foreach {rule pair} $rules {
+        lassign $pair kind other
+        set limit [dict get $limits $rule]
+        set item "$kind diffusion to $other tap"
+        set near [dict get $taps $other]
+        set worst {}
+        set greatest {}
+        foreach device [dict get $devices $kind] {
+            lassign $device name cell rect
+
+            # With no tap of the kind at all, an instance is placed by all its devices.
+            if {[llength $near] == 0} {
+                set rects [list $rect]
+                if {[dict exists $worst $name]} {
+                    set rects [concat [lindex [dict get $worst $name] 3] $rects]
+                }
+                dict set worst $name [list none $cell [audit::geom::bbox $rects] $rects]
+                continue
+            }
+
+            set d [reach $rect $near]
+            if {$greatest eq {} || $d > [lindex $greatest 0]} {
+                set greatest [list $d $name]
+            }
+            if {![dict exists $worst $name] || $d > [lindex [dict get $worst $name] 0]} {
+                dict set worst $name [list $d $cell $rect]
+            }
+        }
+        dict for {name value} $worst {
+            lassign $value d cell rect
+            if {$d eq "none"} {
+                finding $cell "$item (instance $name)" "no tap" [audit::geom::to_um $limit $dbu] $rect $dbu
+            } elseif {$d > $limit} {
+                finding $cell "$item (instance $name)" [audit::geom::to_um $d $dbu] \
+                    [audit::geom::to_um $limit $dbu] $rect $dbu
+            }
+        }
+        if {[llength $near] == 0} {
+            set reached "no $other tap in the DEF"
+        } elseif {$greatest eq {}} {
+            set reached "no $kind diffusion in the DEF"
+        } else {
+            lassign $greatest d name
+            set reached "greatest [audit::geom::to_um $d $dbu] um at instance $name"
+        }
+        lappend counts "$rule $item $reached, limit [audit::geom::to_um $limit $dbu] um"
+    }
+
+    variable ran
+    lappend ran "placed DEF $path: $count instances, [llength [dict get $devices n]] n and\
+        [llength [dict get $devices p]] p diffusion rectangles, [llength [dict get $taps n]] n and\
+        [llength [dict get $taps p]] p tap rectangles"
+    foreach line $counts {
+        lappend ran "placed DEF $path: $line"
+    }
+}
