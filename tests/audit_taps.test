@@ -138,6 +138,50 @@ test audit-taps-two-taps "the distance counts taps together" -body {
     lindex [ran $tables] 3
 } -result {placed DEF case.def: LU.2 n diffusion to p tap greatest 2.790 um at instance wide_1, limit 15.000 um}
 
+# The check looks only at taps in nearby buckets and starts from bounds; a plain binary
+# search over every tap, with nothing pruned, must give the same distance. The layouts
+# are random with a fixed seed: 30 taps and 60 devices over 60 x 20 um.
+proc plain_reach {device taps} {
+    set low -1
+    set high 1000000
+    while {$high - $low > 1} {
+        set d [expr {($low + $high) / 2}]
+        set grown [lmap tap $taps {
+            lassign $tap x0 y0 x1 y1
+            list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]
+        }]
+        if {[llength [audit::geom::not [list $device] $grown]]} {
+            set low $d
+        } else {
+            set high $d
+        }
+    }
+    return $high
+}
+
+test audit-taps-pruned-search "the pruned search gives the distance of a plain search" -body {
+    expr {srand(11)}
+    set taps {}
+    for {set k 0} {$k < 30} {incr k} {
+        set x [expr {int(rand() * 60000)}]
+        set y [expr {int(rand() * 20000)}]
+        lappend taps [list $x $y [expr {$x + 100 + int(rand() * 2000)}] [expr {$y + 100 + int(rand() * 2000)}]]
+    }
+    set grid [audit::check::taps::buckets $taps 3750]
+    set differ {}
+    for {set k 0} {$k < 60} {incr k} {
+        set x [expr {int(rand() * 60000)}]
+        set y [expr {int(rand() * 20000)}]
+        set device [list $x $y [expr {$x + 100 + int(rand() * 8000)}] [expr {$y + 100 + int(rand() * 3000)}]]
+        set pruned [audit::check::taps::reach $device [audit::check::taps::nearby $device $grid]]
+        set plain [plain_reach $device $taps]
+        if {$pruned != $plain} {
+            lappend differ [list $device $pruned $plain]
+        }
+    }
+    set differ
+} -result {}
+
 test audit-taps-no-tap "a DEF without taps reports every instance's devices" -body {
     findings [audit_tap_cases::place $clean {{first_1 case_logic_1 4320 0 N} {second_1 case_logic_1 5760 3330 FS}}]
 } -result {{case_logic_1 {n diffusion to p tap (instance first_1)} {no tap} 15.000 {4.590 0.350 5.490 0.790}} {case_logic_1 {n diffusion to p tap (instance second_1)} {no tap} 15.000 {6.030 5.870 6.930 6.310}} {case_logic_1 {p diffusion to n tap (instance first_1)} {no tap} 15.000 {4.590 2.580 5.500 3.000}} {case_logic_1 {p diffusion to n tap (instance second_1)} {no tap} 15.000 {6.030 3.660 6.940 4.080}}}

@@ -325,18 +325,37 @@ proc audit::check::taps::master {cell entry} {
 
 # The square growth that LU.2 and LU.3 apply: the least d in database units for which
 # the taps, each grown by d on every side, cover the whole device. One tap alone gives
-# an upper bound, and only taps nearer than that bound can help, so the search runs on
-# those few.
+# an upper bound. Each corner of the device must be covered by some tap, which gives a
+# lower bound, and most devices end there with both bounds equal. Otherwise a binary
+# search runs between them on the taps nearer than the upper bound, as no other tap
+# can help.
 proc audit::check::taps::reach {device taps} {
     lassign $device x0 y0 x1 y1
+    set right [expr {$x1 - 1}]
+    set top [expr {$y1 - 1}]
     set bound {}
     foreach tap $taps {
         lassign $tap tx0 ty0 tx1 ty1
         set d [expr {max(0, $tx0 - $x0, $x1 - $tx1, $ty0 - $y0, $y1 - $ty1)}]
-        if {$bound eq {} || $d < $bound} {
-            set bound $d
+        set a [expr {max(0, $tx0 - $x0, $x0 + 1 - $tx1, $ty0 - $y0, $y0 + 1 - $ty1)}]
+        set b [expr {max(0, $tx0 - $right, $x1 - $tx1, $ty0 - $y0, $y0 + 1 - $ty1)}]
+        set c [expr {max(0, $tx0 - $x0, $x0 + 1 - $tx1, $ty0 - $top, $y1 - $ty1)}]
+        set e [expr {max(0, $tx0 - $right, $x1 - $tx1, $ty0 - $top, $y1 - $ty1)}]
+        if {$bound eq {}} {
+            lassign [list $d $a $b $c $e] bound lower_left lower_right upper_left upper_right
+            continue
         }
+        set bound [expr {min($bound, $d)}]
+        set lower_left [expr {min($lower_left, $a)}]
+        set lower_right [expr {min($lower_right, $b)}]
+        set upper_left [expr {min($upper_left, $c)}]
+        set upper_right [expr {min($upper_right, $e)}]
     }
+    set least [expr {max($lower_left, $lower_right, $upper_left, $upper_right)}]
+    if {$least == $bound} {
+        return $bound
+    }
+
     set near {}
     foreach tap $taps {
         lassign $tap tx0 ty0 tx1 ty1
@@ -344,22 +363,86 @@ proc audit::check::taps::reach {device taps} {
             lappend near $tap
         }
     }
-    set low -1
+    if {[covered $device $near $least]} {
+        return $least
+    }
+    set low $least
     set high $bound
     while {$high - $low > 1} {
         set d [expr {($low + $high) / 2}]
-        set grown {}
-        foreach tap $near {
-            lassign $tap tx0 ty0 tx1 ty1
-            lappend grown [list [expr {$tx0 - $d}] [expr {$ty0 - $d}] [expr {$tx1 + $d}] [expr {$ty1 + $d}]]
-        }
-        if {[llength [audit::geom::not [list $device] $grown]]} {
-            set low $d
-        } else {
+        if {[covered $device $near $d]} {
             set high $d
+        } else {
+            set low $d
         }
     }
     return $high
+}
+
+proc audit::check::taps::covered {device taps d} {
+    set grown {}
+    foreach tap $taps {
+        lassign $tap tx0 ty0 tx1 ty1
+        lappend grown [list [expr {$tx0 - $d}] [expr {$ty0 - $d}] [expr {$tx1 + $d}] [expr {$ty1 + $d}]]
+    }
+    expr {[llength [audit::geom::not [list $device] $grown]] == 0}
+}
+
+# Taps in square buckets of a side, so that a device looks only at the taps near it.
+proc audit::check::taps::buckets {taps side} {
+    set cells {}
+    set index 0
+    foreach tap $taps {
+        lassign $tap x0 y0 x1 y1
+        for {set i [expr {$x0 / $side}]} {$i <= ($x1 - 1) / $side} {incr i} {
+            for {set j [expr {$y0 / $side}]} {$j <= ($y1 - 1) / $side} {incr j} {
+                dict lappend cells $i,$j $index
+            }
+        }
+        incr index
+    }
+    set is [lsort -integer [lmap key [dict keys $cells] {lindex [split $key ,] 0}]]
+    set js [lsort -integer [lmap key [dict keys $cells] {lindex [split $key ,] 1}]]
+    dict create side $side cells $cells taps $taps \
+        extent [list [lindex $is 0] [lindex $js 0] [lindex $is end] [lindex $js end]]
+}
+
+# The taps within a square reach r of the device, with r doubling until the nearest of
+# them is no farther than r. A tap left out lies at least r away in x or y, so it can
+# neither be nearer nor help a nearer one cover the device.
+proc audit::check::taps::nearby {device grid} {
+    lassign $device x0 y0 x1 y1
+    set side [dict get $grid side]
+    lassign [dict get $grid extent] imin jmin imax jmax
+    set taps [dict get $grid taps]
+    set reach $side
+    while 1 {
+        set i0 [expr {($x0 - $reach) / $side}]
+        set i1 [expr {($x1 + $reach - 1) / $side}]
+        set j0 [expr {($y0 - $reach) / $side}]
+        set j1 [expr {($y1 + $reach - 1) / $side}]
+        set chosen {}
+        for {set i [expr {max($i0, $imin)}]} {$i <= min($i1, $imax)} {incr i} {
+            for {set j [expr {max($j0, $jmin)}]} {$j <= min($j1, $jmax)} {incr j} {
+                if {[dict exists $grid cells $i,$j]} {
+                    foreach index [dict get $grid cells $i,$j] {
+                        dict set chosen $index {}
+                    }
+                }
+            }
+        }
+        set near [lmap index [dict keys $chosen] {lindex $taps $index}]
+        if {$i0 <= $imin && $j0 <= $jmin && $i1 >= $imax && $j1 >= $jmax} {
+            return $near
+        }
+        foreach tap $near {
+            lassign $tap tx0 ty0 tx1 ty1
+            if {max(0, $tx0 - $x0, $x1 - $tx1, $ty0 - $y0, $y1 - $ty1) <= $reach} {
+                return $near
+            }
+        }
+        set reach [expr {2 * $reach}]
+    }
 }
 
 proc audit::check::taps::placed {path entry cells limits dbu} {
@@ -414,6 +497,9 @@ proc audit::check::taps::placed {path entry cells limits dbu} {
         set limit [dict get $limits $rule]
         set item "$kind diffusion to $other tap"
         set near [dict get $taps $other]
+        if {[llength $near]} {
+            set grid [buckets $near [expr {max(1, $limit / 4)}]]
+        }
         set worst {}
         set greatest {}
         foreach device [dict get $devices $kind] {
@@ -429,7 +515,7 @@ proc audit::check::taps::placed {path entry cells limits dbu} {
                 continue
             }
 
-            set d [reach $rect $near]
+            set d [reach $rect [nearby $rect $grid]]
             if {$greatest eq {} || $d > [lindex $greatest 0]} {
                 set greatest [list $d $name]
             }
