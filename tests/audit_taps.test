@@ -28,6 +28,11 @@ proc ran {tables} {
     dict get [taps $tables] ran
 }
 
+# the ran line of one latch-up rule
+proc rule_line {tables rule} {
+    lsearch -inline -glob [ran $tables] "* $rule *"
+}
+
 proc row {args} {
     audit_tap_cases::place [audit_tap_cases::tables] [concat {{tap_0 case_tap_1 0 0 N}} $args]
 }
@@ -42,7 +47,7 @@ test audit-taps-clean "the clean cells and rows give no finding" -body {
 
 test audit-taps-clean-ran "the ran list counts the rows and gives each rule's greatest distance" -body {
     lrange [ran $clean] 2 end
-} -result {{placed DEF case.def: 4 instances, 2 n and 2 p diffusion rectangles, 2 n and 2 p tap rectangles} {placed DEF case.def: LU.2 n diffusion to p tap greatest 6.585 um at instance second_1, limit 15.000 um} {placed DEF case.def: LU.3 p diffusion to n tap greatest 6.595 um at instance second_1, limit 15.000 um}}
+} -result {{placed DEFs: 1 judged for the latch-up distance} {placed DEF case.def: 4 instances, 2 n and 2 p diffusion rectangles, 2 n and 2 p tap rectangles} {placed DEF case.def: LU.2 n diffusion to p tap greatest 6.585 um at instance second_1, limit 15.000 um} {placed DEF case.def: LU.3 p diffusion to n tap greatest 6.595 um at instance second_1, limit 15.000 um}}
 
 test audit-taps-not-run-wells "growth across well edges is written down" -body {
     dict get [taps $clean] not_run
@@ -80,6 +85,26 @@ test audit-taps-p-wrong-net "a p tap on the power net" -body {
     findings [audit_tap_cases::wrong_net $clean p]
 } -result {{case_tap_1 {p tap not on VGND} VPWR VGND {0.135 0.380 0.345 0.930}}}
 
+# A cell that ties only its p tap, as the kit's tapvgnd cells do, is judged on that tap.
+test audit-taps-p-only "a tap cell stating only its p tap is judged on it alone" -body {
+    set library [audit_tap_cases::library]
+    dict set library tap_cells case_tap_1 taps {p VGND}
+    set result [taps [audit_tap_cases::wrong_net $clean n] $library]
+    list [dict get $result findings] [lindex [dict get $result not_run] 0]
+} -result {{} {tap cell case_tap_1: the description states no n tap, so its n tap shapes are not judged}}
+
+test audit-taps-net-not-supply "a tap stated on a net that is no supply cannot run" -body {
+    set library [audit_tap_cases::library]
+    dict set library tap_cells case_tap_1 taps {n VDD p VGND}
+    taps $clean $library
+} -returnCodes error -result {taps: tap cell case_tap_1 states its n tap on VDD, which is not a supply of the description}
+
+test audit-taps-no-stated-tap "a tap cell stating no tap cannot run" -body {
+    set library [audit_tap_cases::library]
+    dict set library tap_cells case_tap_1 taps {}
+    taps $clean $library
+} -returnCodes error -result {taps: tap cell case_tap_1 of the description states no tap}
+
 test audit-taps-tapless "a tap in a logic cell is named with its place" -body {
     findings [audit_tap_cases::tap_in_logic $clean {1000 1200 1200 1400}]
 } -result {{case_logic_1 {tap in tapless cell} 0.040000 0 {1.000 1.200 1.200 1.400}}}
@@ -99,7 +124,7 @@ test audit-taps-p-outside "a p diffusion 5 nm past 15 um from its n tap" -body {
 
 test audit-taps-n-inside "an n diffusion 5 nm within 15 um of its p tap" -body {
     set tables [row {first_1 case_logic_1 14170 0 N}]
-    list [lsearch -all -inline -index 1 [findings $tables] {n *}] [lindex [ran $tables] 3]
+    list [lsearch -all -inline -index 1 [findings $tables] {n *}] [rule_line $tables LU.2]
 } -result {{} {placed DEF case.def: LU.2 n diffusion to p tap greatest 14.995 um at instance first_1, limit 15.000 um}}
 
 test audit-taps-n-outside "an n diffusion 5 nm past 15 um from its p tap" -body {
@@ -108,8 +133,13 @@ test audit-taps-n-outside "an n diffusion 5 nm past 15 um from its p tap" -body 
 
 test audit-taps-p-inside "a p diffusion 5 nm within 15 um of its n tap" -body {
     set tables [row {first_1 case_logic_1 14160 0 N}]
-    list [findings $tables] [lindex [ran $tables] 4]
+    list [findings $tables] [rule_line $tables LU.3]
 } -result {{} {placed DEF case.def: LU.3 p diffusion to n tap greatest 14.995 um at instance first_1, limit 15.000 um}}
+
+test audit-taps-n-at-limit "an n diffusion exactly 15 um from its p tap passes" -body {
+    set tables [row {first_1 case_logic_1 14175 0 N}]
+    list [lsearch -all -inline -index 1 [findings $tables] {n *}] [rule_line $tables LU.2]
+} -result {{} {placed DEF case.def: LU.2 n diffusion to p tap greatest 15.000 um at instance first_1, limit 15.000 um}}
 
 # Two nfet diffusions in one instance at 20.255 and 20.825 um from the p tap; the
 # finding keeps the farther whichever the cell lists first.
@@ -135,7 +165,7 @@ test audit-taps-two-taps "the distance counts taps together" -body {
     set tables [audit_tap_cases::place $tables {
         {tap_a case_tap_1 1865 0 N} {tap_b case_tap_1 7655 0 N} {wide_1 case_wide_1 0 0 N}
     }]
-    lindex [ran $tables] 3
+    rule_line $tables LU.2
 } -result {placed DEF case.def: LU.2 n diffusion to p tap greatest 2.790 um at instance wide_1, limit 15.000 um}
 
 # The check looks only at taps in nearby buckets and starts from bounds; a plain binary

@@ -23,7 +23,7 @@ proc audit::check::taps {library tables} {
         taps::tap_cell $cell [dict get $cells $cell] [dict get $tap_cells $cell] $supplies $dbu
     }
     lappend taps::ran "tap cells: [dict size $tap_cells] judged ([join [lsort [dict keys $tap_cells]] {, }]),\
-        each for an n tap on its power net and a p tap on its ground net, both contacted"
+        each for the taps the description states, each contacted and on its net"
 
     # tapless cells
     set searched 0
@@ -65,6 +65,7 @@ proc audit::check::taps {library tables} {
             dict set limits $rule [audit::geom::to_dbu $value $dbu]
         }
         set placed [taps::need $tables placed "the geometry tables"]
+        lappend taps::ran "placed DEFs: [llength $named] judged for the latch-up distance"
         foreach path $named {
             taps::placed $path [taps::def_entry $placed $path] $cells $limits $dbu
         }
@@ -202,8 +203,22 @@ proc audit::check::taps::tap_cell {cell entry stated supplies dbu} {
     set licon [shapes $cell $layers licon]
     set kinds [dict create n [audit::geom::and $tap $nwell] p [audit::geom::not $tap $nwell]]
 
+    set taps [need $stated taps "tap cell $cell of the description"]
+    if {[dict size $taps] == 0} {
+        error "taps: tap cell $cell of the description states no tap"
+    }
+    foreach kind [dict keys $taps] {
+        if {$kind ni {n p}} {
+            error "taps: tap cell $cell of the description states a tap '$kind', not n or p"
+        }
+    }
     foreach kind {n p} {
-        set net [need $stated [list taps $kind] "tap cell $cell of the description"]
+        if {![dict exists $taps $kind]} {
+            variable not_run
+            lappend not_run "tap cell $cell: the description states no $kind tap, so its $kind tap shapes are not judged"
+            continue
+        }
+        set net [dict get $taps $kind]
         if {$net ni [dict values $supplies]} {
             error "taps: tap cell $cell states its $kind tap on $net, which is not a supply of the description"
         }
