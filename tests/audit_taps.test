@@ -106,8 +106,16 @@ test audit-taps-no-stated-tap "a tap cell stating no tap cannot run" -body {
 } -returnCodes error -result {taps: tap cell case_tap_1 of the description states no tap}
 
 test audit-taps-tapless "a tap in a logic cell is named with its place" -body {
-    findings [audit_tap_cases::tap_in_logic $clean {1000 1200 1200 1400}]
+    findings [audit_tap_cases::tap_in_logic $clean {{1000 1200 1200 1400}}]
 } -result {{case_logic_1 {tap in tapless cell} 0.040000 0 {1.000 1.200 1.200 1.400}}}
+
+# An L of two strips that share an edge is one shape; a square meeting it only at a
+# corner is another.
+test audit-taps-tapless-shapes "taps in a logic cell are named shape by shape" -body {
+    findings [audit_tap_cases::tap_in_logic $clean {
+        {1000 1000 1200 1100} {1000 1100 1100 1300} {1200 1100 1300 1200}
+    }]
+} -result {{case_logic_1 {tap in tapless cell} 0.040000 0 {1.000 1.000 1.200 1.300}} {case_logic_1 {tap in tapless cell} 0.010000 0 {1.200 1.100 1.300 1.200}}}
 
 # latch-up distance
 

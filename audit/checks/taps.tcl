@@ -1,6 +1,6 @@
-# Taps: the tap cells hold both taps, contacted and on their rails, no other cell holds a
-# tap, and in each placed DEF no device is farther from a tap of its own well than the
-# latch-up limit.
+# Taps: each tap cell holds the taps its description states, contacted and on their
+# nets, no other cell holds a tap, and in each placed DEF no device is farther from a
+# tap of its own well than the latch-up limit.
 
 namespace eval audit::check {}
 namespace eval audit::check::taps {}

@@ -139,8 +139,8 @@ proc audit_tap_cases::wrong_net {tables kind} {
     return $tables
 }
 
-proc audit_tap_cases::tap_in_logic {tables rect} {
-    dict set tables cells case_logic_1 layers tap [list $rect]
+proc audit_tap_cases::tap_in_logic {tables rects} {
+    dict set tables cells case_logic_1 layers tap $rects
     return $tables
 }
 
