@@ -41,9 +41,16 @@ dict set library wells {
 
 # supplies and taps
 dict set library supplies {power VPWR ground VGND nwell VPB pwell VNB}
-dict set library tap_cells {
-    sky130_fd_sc_hd__tapvpwrvgnd_1 {
-        taps {n VPWR p VGND}
-        implants {psdm {{0.19 0.975} {2.53 2.91}} nsdm {{-0.19 0.19} {1.395 2.53}}}
-    }
+
+# The kit's tap cells tie their taps to the rails or to the body pins VPB and VNB, and all
+# of them swap the implants around the taps in the same bands.
+set bands {psdm {{0.19 0.975} {2.53 2.91}} nsdm {{-0.19 0.19} {1.395 2.53}}}
+foreach {cell n p} {
+    tapvpwrvgnd_1 VPWR VGND
+    tapvgnd_1 VPB VGND
+    tapvgnd2_1 VPB VGND
+    tap_1 VPB VNB
+    tap_2 VPB VNB
+} {
+    dict set library tap_cells sky130_fd_sc_hd__$cell [list taps [list n $n p $p] implants $bands]
 }

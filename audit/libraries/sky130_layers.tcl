@@ -38,9 +38,10 @@ dict set library labels {
 }
 
 # Diffusion is left out on purpose: a diffusion strip runs under its gates, so joining it
-# would short each source to its drain.
+# would short each source to its drain. An n tap joins the nwell it sits in, which puts the
+# well on the tap's net.
 dict set library connect {
-    {tap licon} {poly licon} {licon li1} {li1 mcon} {mcon met1} {met1 via} {via met2}
+    {tap nwell} {tap licon} {poly licon} {licon li1} {li1 mcon} {mcon met1} {met1 via} {via met2}
     {met2 via2} {via2 met3} {met3 via3} {via3 met4} {met4 via4} {via4 met5}
 }
 
