@@ -1,0 +1,402 @@
+# The grid check: each cell's outline, size and vertices against the library's sites, rows
+# and manufacturing grid, and the LEF macro's SIZE, ORIGIN and SITE against the GDS.
+# Lengths are compared as whole database units.
+
+namespace eval audit::check {}
+namespace eval audit::check::grid {}
+
+# reading the description
+
+proc audit::check::grid::length {library args} {
+    if {![dict exists $library {*}$args]} {
+        error "the description has no [join $args { }]"
+    }
+    set value [dict get $library {*}$args]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "the description's [join $args { }] must be a positive length, not '$value'"
+    }
+    return $value
+}
+
+proc audit::check::grid::dbu {tables} {
+    if {![dict exists $tables dbu]} {
+        error "the geometry tables have no dbu"
+    }
+    set dbu [dict get $tables dbu]
+    if {![string is double -strict $dbu] || $dbu <= 0} {
+        error "the geometry tables' dbu must be a positive number, not '$dbu'"
+    }
+    if {![dict exists $tables cells]} {
+        error "the geometry tables have no cells section"
+    }
+    return $dbu
+}
+
+# A length of the description in database units. One that falls between two units would
+# be rounded into a pass or a fault, so it stops the check instead.
+proc audit::check::grid::to_dbu {um dbu what} {
+    set value [audit::geom::to_dbu $um $dbu]
+    if {abs($value * $dbu - $um) > 1e-6 * max(1.0, abs($um))} {
+        error "$what $um um is not a whole number of database units of $dbu um"
+    }
+    return $value
+}
+
+proc audit::check::grid::row {library dbu} {
+    to_dbu [length $library row_height] $dbu row_height
+}
+
+# sites as name -> {width height rows} in database units
+proc audit::check::grid::sites {library dbu} {
+    if {![dict exists $library sites] || [dict size [dict get $library sites]] == 0} {
+        error "the description has no sites"
+    }
+    set row [row $library $dbu]
+    set result {}
+    dict for {name site} [dict get $library sites] {
+        if {[llength $site] % 2} {
+            error "site $name of the description is garbled: $site"
+        }
+        set width [to_dbu [length $site width] $dbu "site $name width"]
+        set height [to_dbu [length $site height] $dbu "site $name height"]
+        if {![dict exists $site rows]} {
+            error "site $name of the description has no rows"
+        }
+        set rows [dict get $site rows]
+        if {![string is integer -strict $rows] || $rows < 1} {
+            error "site $name rows must be a whole number of at least 1, not '$rows'"
+        }
+        if {$height != $rows * $row} {
+            error "site $name is [audit::geom::to_um $height $dbu] um high,\
+                not its $rows rows of [audit::geom::to_um $row $dbu] um"
+        }
+        dict set result $name [list $width $height $rows]
+    }
+    return $result
+}
+
+# the one one-row site, for cells whose macro names no site the description knows
+proc audit::check::grid::row_site {sites} {
+    set found {}
+    dict for {name site} $sites {
+        if {[lindex $site 2] == 1} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the description needs exactly one one-row site to judge a cell without a known\
+            site, and has [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+proc audit::check::grid::grid {library dbu} {
+    if {![dict exists $library rules x.1b value]} {
+        error "the rules have no x.1b value"
+    }
+    set grid [dict get $library rules x.1b value]
+    if {![string is double -strict $grid] || $grid <= 0} {
+        error "rule x.1b must be a positive length, not '$grid'"
+    }
+    return [to_dbu $grid $dbu "the x.1b grid"]
+}
+
+# reading the tables
+
+proc audit::check::grid::flag {cell data key} {
+    if {![dict exists $data $key]} {
+        return 0
+    }
+    set value [dict get $data $key]
+    if {$value ni {0 1}} {
+        error "cell $cell: '$key' must be 0 or 1, not '$value'"
+    }
+    return $value
+}
+
+proc audit::check::grid::layer {cell data layer} {
+    set layers [part $cell $data layers]
+    if {![dict exists $layers $layer]} {
+        return {}
+    }
+    if {[catch {audit::geom::rects [dict get $layers $layer]} rects]} {
+        error "cell $cell layer $layer: $rects"
+    }
+    return $rects
+}
+
+proc audit::check::grid::integers {cell what value count} {
+    if {[llength $value] != $count} {
+        error "cell $cell: $what must be $count whole numbers, not '$value'"
+    }
+    foreach item $value {
+        if {![string is entier -strict $item]} {
+            error "cell $cell: $what must be $count whole numbers, not '$value'"
+        }
+    }
+    return $value
+}
+
+# Cells of a LEF macro or at the top of a GDS are judged. A GDS cell that others place
+# and that has no macro, like a gencell device, counts only through its parents.
+proc audit::check::grid::judged {tables} {
+    set judged {}
+    set placed {}
+    foreach cell [lsort [dict keys [dict get $tables cells]]] {
+        set data [dict get $tables cells $cell]
+        if {[llength $data] % 2} {
+            error "cell $cell of the geometry tables is garbled"
+        }
+        if {[flag $cell $data lef] || ([flag $cell $data gds] && [flag $cell $data top])} {
+            lappend judged $cell
+        } elseif {[flag $cell $data gds]} {
+            lappend placed $cell
+        }
+    }
+    return [list $judged $placed]
+}
+
+# The outline is the boundary layer as one rectangle. Returns {rect {}} or {{} WHY}.
+proc audit::check::grid::outline {cell data} {
+    if {[dict exists [part $cell $data oblique] boundary]} {
+        return [list {} oblique]
+    }
+    set rects [layer $cell $data boundary]
+    switch -- [llength $rects] {
+        0 { return [list {} none] }
+        1 { return [list [lindex $rects 0] {}] }
+        default { return [list {} "[llength $rects] rectangles"] }
+    }
+}
+
+proc audit::check::grid::equal {values others} {
+    foreach a $values b $others {
+        if {$a != $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc audit::check::grid::pair {values dbu} {
+    join [audit::geom::rect_um $values $dbu] { }
+}
+
+# the whole multiple of step nearest to value, at least one step
+proc audit::check::grid::nearest {value step} {
+    set count [expr {max(1, int(round(double($value) / $step)))}]
+    return [expr {$count * $step}]
+}
+
+proc audit::check::grid::finding {cell item measured limit place dbu} {
+    list cell $cell check grid item $item measured $measured limit $limit \
+        place [audit::geom::rect_um $place $dbu]
+}
+
+# the first rectangle corner off the grid, or {}
+proc audit::check::grid::off_corner {rects grid} {
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        foreach {x y} [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1] {
+            if {$x % $grid || $y % $grid} {
+                return [list $x $y]
+            }
+        }
+    }
+    return {}
+}
+
+# width and height of an outline w by h; rows is {} when no known site sets them
+
+proc audit::check::grid::size_findings {cell w h place site_width rows row dbu} {
+    set findings {}
+    if {$w % $site_width} {
+        lappend findings [finding $cell width [audit::geom::to_um $w $dbu] \
+            [audit::geom::to_um [nearest $w $site_width] $dbu] $place $dbu]
+    }
+    if {$rows eq ""} {
+        if {$h % $row == 0} {
+            return $findings
+        }
+        set want [nearest $h $row]
+    } else {
+        set want [expr {$rows * $row}]
+        if {$h == $want} {
+            return $findings
+        }
+    }
+    lappend findings [finding $cell height [audit::geom::to_um $h $dbu] \
+        [audit::geom::to_um $want $dbu] $place $dbu]
+}
+
+proc audit::check::grid::part {cell data key} {
+    if {![dict exists $data $key]} {
+        return {}
+    }
+    set value [dict get $data $key]
+    if {[llength $value] % 2} {
+        error "cell $cell: '$key' is garbled: $value"
+    }
+    return $value
+}
+
+# the check
+
+proc audit::check::grid {library tables} {
+    set dbu [grid::dbu $tables]
+    set row [grid::row $library $dbu]
+    set sites [grid::sites $library $dbu]
+    set step [grid::grid $library $dbu]
+    set step_um [audit::geom::to_um $step $dbu]
+    lassign [grid::judged $tables] judged placed
+
+    set findings {}
+    set not_run {}
+    set from_gds 0
+    set from_lef 0
+    set vertex_layers 0
+    foreach cell $judged {
+        set data [dict get $tables cells $cell]
+        set has_gds [grid::flag $cell $data gds]
+        set has_lef [grid::flag $cell $data lef]
+
+        # A site the description knows sets the width and rows; any other is a finding
+        # of its own, and the cell is then held to the one-row site.
+        set macro_site ""
+        set rows ""
+        if {$has_lef} {
+            foreach key {macro lefoutline} {
+                if {![dict exists $data $key]} {
+                    error "cell $cell is a LEF macro without '$key' in the geometry tables"
+                }
+            }
+            set macro [grid::part $cell $data macro]
+            foreach key {size origin} {
+                if {![dict exists $macro $key]} {
+                    error "cell $cell: macro has no $key"
+                }
+            }
+            set size [grid::integers $cell "macro size" [dict get $macro size] 2]
+            set origin [grid::integers $cell "macro origin" [dict get $macro origin] 2]
+            set lefoutline [grid::integers $cell lefoutline [dict get $data lefoutline] 4]
+            if {[dict exists $macro site]} {
+                set macro_site [dict get $macro site]
+            }
+        }
+        if {[dict exists $sites $macro_site]} {
+            lassign [dict get $sites $macro_site] site_width - rows
+        } else {
+            lassign [dict get $sites [grid::row_site $sites]] site_width
+        }
+
+        # GDS outline
+        set outline {}
+        if {$has_gds} {
+            incr from_gds
+            lassign [grid::outline $cell $data] outline why
+            if {$why ne ""} {
+                set everything {}
+                foreach layer [dict keys [grid::part $cell $data layers]] {
+                    lappend everything {*}[grid::layer $cell $data $layer]
+                }
+                set place [audit::geom::bbox $everything]
+                if {$place eq ""} {
+                    set place {0 0 0 0}
+                }
+                lappend findings [grid::finding $cell outline $why "1 rectangle" $place $dbu]
+                lappend not_run "$cell: its GDS outline is not one rectangle ($why), so its width,\
+                    height, origin and LEF outline are not judged"
+            } else {
+                lassign $outline x0 y0 x1 y1
+                if {$x0 != 0 || $y0 != 0} {
+                    lappend findings [grid::finding $cell origin [grid::pair [list $x0 $y0] $dbu] \
+                        "0.000 0.000" $outline $dbu]
+                }
+                lappend findings {*}[grid::size_findings $cell [expr {$x1 - $x0}] \
+                    [expr {$y1 - $y0}] $outline $site_width $rows $row $dbu]
+            }
+
+            # Vertices come from the table's offgrid count. A layer it leaves out is read
+            # from its rectangles as well, so that a table that lost the count still
+            # shows an off-grid edge. Oblique layers are left to the count, as their
+            # strips may end between vertices.
+            set offgrid [grid::part $cell $data offgrid]
+            foreach layer [lsort [dict keys $offgrid]] {
+                set entry [dict get $offgrid $layer]
+                lassign [grid::integers $cell "offgrid $layer" $entry 3] count x y
+                if {$count < 1 || ($x % $step == 0 && $y % $step == 0)} {
+                    error "cell $cell: offgrid $layer reads '$entry', which names no vertex\
+                        off the $step_um um grid"
+                }
+                lappend findings [grid::finding $cell "vertex $layer" [grid::pair [list $x $y] $dbu] \
+                    $step_um [list $x $y $x $y] $dbu]
+            }
+            set oblique [grid::part $cell $data oblique]
+            foreach layer [lsort [dict keys [grid::part $cell $data layers]]] {
+                incr vertex_layers
+                set rects [grid::layer $cell $data $layer]
+                if {[dict exists $offgrid $layer] || [dict exists $oblique $layer]} {
+                    continue
+                }
+                set corner [grid::off_corner $rects $step]
+                if {[llength $corner]} {
+                    lappend findings [grid::finding $cell "vertex $layer" [grid::pair $corner $dbu] \
+                        $step_um [concat $corner $corner] $dbu]
+                }
+            }
+        } else {
+            lappend not_run "$cell: no GDS, so it is judged on its LEF macro alone"
+        }
+
+        # LEF macro
+        if {!$has_lef} {
+            lappend not_run "$cell: no LEF macro, so its site, SIZE and ORIGIN are not judged"
+            continue
+        }
+        incr from_lef
+        lassign $size w h
+        if {!$has_gds} {
+            # Without a GDS the macro is held to the frame by itself, at 0 0.
+            set reference [list 0 0 $w $h]
+            lappend findings {*}[grid::size_findings $cell $w $h $reference $site_width $rows \
+                $row $dbu]
+        } else {
+            set reference $outline
+        }
+        set place [expr {[llength $reference] ? $reference : [list 0 0 $w $h]}]
+        if {![dict exists $sites $macro_site]} {
+            set measured [expr {$macro_site eq "" ? "none" : $macro_site}]
+            lappend findings [grid::finding $cell site $measured [lsort [dict keys $sites]] \
+                $place $dbu]
+        }
+        if {[llength $reference] == 0} {
+            continue
+        }
+        lassign $reference x0 y0 x1 y1
+        set want_size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+        if {![grid::equal $size $want_size]} {
+            lappend findings [grid::finding $cell size [grid::pair $size $dbu] \
+                [grid::pair $want_size $dbu] $place $dbu]
+        }
+
+        # KLayout puts a macro's outline at minus its ORIGIN, so a GDS outline at x0 y0
+        # wants ORIGIN -x0 -y0.
+        set want_origin [list [expr {-$x0}] [expr {-$y0}]]
+        if {![grid::equal $origin $want_origin]} {
+            lappend findings [grid::finding $cell "origin LEF" [grid::pair $origin $dbu] \
+                [grid::pair $want_origin $dbu] $place $dbu]
+        }
+        if {![grid::equal $lefoutline $reference]} {
+            lappend findings [grid::finding $cell "outline LEF" [grid::pair $lefoutline $dbu] \
+                [grid::pair $reference $dbu] $place $dbu]
+        }
+    }
+
+    set ran [list "[llength $judged] cells judged: $from_gds on their GDS outline and on the\
+        vertices of $vertex_layers layers against the $step_um um grid, $from_lef on their LEF macro"]
+    if {[llength $placed]} {
+        lappend not_run "GDS cells placed inside others and without a LEF macro count only\
+            through the cells that place them: [join $placed {, }]"
+    }
+    list findings $findings ran $ran not_run $not_run
+}

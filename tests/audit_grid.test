@@ -1,0 +1,242 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root audit geometry.tcl]
+source [file join $root audit checks grid.tcl]
+source [file join $root tests cases audit_grid_cases.tcl]
+namespace import audit_grid_cases::*
+
+set library [audit_grid_cases::library]
+set clean [audit_grid_cases::tables]
+set numbers [audit_grid_cases::numbers]
+set site [dict get $numbers site]
+set row [dict get $numbers row]
+set width [expr {3 * $site}]
+
+# helpers
+
+# findings as {cell item measured limit}, in the check's order
+proc items {tables {library ""}} {
+    if {$library eq ""} {
+        set library $::library
+    }
+    set result {}
+    foreach finding [dict get [audit::check::grid $library $tables] findings] {
+        lappend result [list [dict get $finding cell] [dict get $finding item] \
+            [dict get $finding measured] [dict get $finding limit]]
+    }
+    return $result
+}
+
+# a copy of the library with one value set
+proc described {args} {
+    set library $::library
+    dict set library {*}$args
+    return $library
+}
+
+proc places {tables} {
+    set result {}
+    foreach finding [dict get [audit::check::grid $::library $tables] findings] {
+        lappend result [dict get $finding place]
+    }
+    return $result
+}
+
+proc not_run {tables} {
+    dict get [audit::check::grid $::library $tables] not_run
+}
+
+# clean cells
+
+test audit-grid-clean "the frame's cells, the tap and a two-row cell pass" -body {
+    audit::check::grid $library $clean
+} -result {findings {} ran {{3 cells judged: 3 on their GDS outline and on the vertices of 15 layers against the 0.005 um grid, 3 on their LEF macro}} not_run {}}
+
+test audit-grid-finding-form "a finding gives cell, check, item, measured, limit and place in um" -body {
+    lindex [dict get [audit::check::grid $library [resize $clean case_inv_3 [expr {$width + 5}] $row]] findings] 0
+} -result {cell case_inv_3 check grid item width measured 1.445 limit 1.440 place {0.000 0.000 1.445 3.330}}
+
+# origin
+
+test audit-grid-origin-x "an outline 5 nm right of 0 0 is an origin finding, and the LEF then disagrees" -body {
+    items [with $clean case_inv_3 layers boundary [list 5 0 [expr {$width + 5}] $row]]
+} -result {{case_inv_3 origin {0.005 0.000} {0.000 0.000}} {case_inv_3 {origin LEF} {0.000 0.000} {-0.005 0.000}} {case_inv_3 {outline LEF} {0.000 0.000 1.440 3.330} {0.005 0.000 1.445 3.330}}}
+
+test audit-grid-origin-y "an outline 5 nm below 0 0 in a GDS without a macro is an origin finding alone" -body {
+    items [with [gds_only $clean case_inv_3] case_inv_3 layers boundary [list 0 -5 $width [expr {$row - 5}]]]
+} -result {{case_inv_3 origin {0.000 -0.005} {0.000 0.000}}}
+
+# width and height
+
+test audit-grid-width-short "three sites less 5 nm is a width finding" -body {
+    items [resize $clean case_inv_3 [expr {$width - 5}] $row]
+} -result {{case_inv_3 width 1.435 1.440}}
+
+test audit-grid-width-long "three sites and 5 nm is a width finding" -body {
+    items [resize $clean case_inv_3 [expr {$width + 5}] $row]
+} -result {{case_inv_3 width 1.445 1.440}}
+
+test audit-grid-height-short "a row less 5 nm is a height finding" -body {
+    items [resize $clean case_inv_3 $width [expr {$row - 5}]]
+} -result {{case_inv_3 height 3.325 3.330}}
+
+test audit-grid-height-long "a row and 5 nm is a height finding" -body {
+    items [resize $clean case_inv_3 $width [expr {$row + 5}]]
+} -result {{case_inv_3 height 3.335 3.330}}
+
+test audit-grid-two-rows-one-row-site "two rows under a one-row site are a height finding" -body {
+    items [with $clean case_double_3 macro site edra_unit]
+} -result {{case_double_3 height 6.660 3.330}}
+
+test audit-grid-two-rows-without-macro "two rows without a macro pass as whole rows" -body {
+    items [gds_only $clean case_double_3]
+} -result {}
+
+test audit-grid-two-rows-without-macro-short "two rows less 5 nm without a macro are held to the nearest whole rows" -body {
+    items [with [gds_only $clean case_double_3] case_double_3 layers boundary \
+        [list 0 0 $width [expr {2 * $row - 5}]]]
+} -result {{case_double_3 height 6.655 6.660}}
+
+# vertices
+
+test audit-grid-vertex-table "a vertex the table counts off the grid is a finding at that vertex" -body {
+    list [items [with $clean case_inv_3 offgrid {met1 {3 1002 245}}]] \
+        [places [with $clean case_inv_3 offgrid {met1 {3 1002 245}}]]
+} -result {{{case_inv_3 {vertex met1} {1.002 0.245} 0.005}} {{1.002 0.245 1.002 0.245}}}
+
+test audit-grid-vertex-off "a rectangle edge 2 nm off the grid is a finding though the table has no count" -body {
+    items [with $clean case_inv_3 layers li1 {240 0 412 500}]
+} -result {{case_inv_3 {vertex li1} {0.412 0.000} 0.005}}
+
+test audit-grid-vertex-on "a rectangle edge moved 5 nm stays on the grid" -body {
+    items [with $clean case_inv_3 layers li1 {240 0 415 500}]
+} -result {}
+
+test audit-grid-vertex-oblique "an oblique layer is left to the table's count" -body {
+    items [with [with $clean case_inv_3 layers li1 {240 0 412 500}] case_inv_3 oblique {li1 {1 240 0 412 500}}]
+} -result {}
+
+test audit-grid-vertex-table-on-grid "a count that names a vertex on the grid stops the check" -body {
+    items [with $clean case_inv_3 offgrid {met1 {1 1005 245}}]
+} -returnCodes error -result {cell case_inv_3: offgrid met1 reads '1 1005 245', which names no vertex off the 0.005 um grid}
+
+# site, SIZE, ORIGIN and LEF outline
+
+test audit-grid-site-unknown "a site the description does not know is a finding" -body {
+    items [with $clean case_inv_3 macro site nosite]
+} -result {{case_inv_3 site nosite {edra_unit edra_unit_double}}}
+
+test audit-grid-site-none "a macro without a site is a finding" -body {
+    items [without $clean case_inv_3 macro site]
+} -result {{case_inv_3 site none {edra_unit edra_unit_double}}}
+
+test audit-grid-size-long "a SIZE 5 nm wider than the GDS is a finding" -body {
+    items [with $clean case_inv_3 macro size [list [expr {$width + 5}] $row]]
+} -result {{case_inv_3 size {1.445 3.330} {1.440 3.330}}}
+
+test audit-grid-size-short "a SIZE 5 nm lower than the GDS is a finding" -body {
+    items [with $clean case_inv_3 macro size [list $width [expr {$row - 5}]]]
+} -result {{case_inv_3 size {1.440 3.325} {1.440 3.330}}}
+
+test audit-grid-origin-lef "an ORIGIN of 5 nm is a finding" -body {
+    list [items [with $clean case_inv_3 macro origin {5 0}]] \
+        [items [with $clean case_inv_3 macro origin {0 -5}]]
+} -result {{{case_inv_3 {origin LEF} {0.005 0.000} {0.000 0.000}}} {{case_inv_3 {origin LEF} {0.000 -0.005} {0.000 0.000}}}}
+
+test audit-grid-outline-lef "KLayout's LEF outline 5 nm off the GDS outline is a finding" -body {
+    items [with $clean case_inv_3 lefoutline [list 0 0 [expr {$width - 5}] $row]]
+} -result {{case_inv_3 {outline LEF} {0.000 0.000 1.435 3.330} {0.000 0.000 1.440 3.330}}}
+
+# outline
+
+test audit-grid-outline-none "a cell without a boundary is an outline finding, and its size is not judged" -body {
+    set tables [without $clean case_inv_3 layers boundary]
+    list [items $tables] [places $tables] [not_run $tables]
+} -result {{{case_inv_3 outline none {1 rectangle}}} {{-0.190 -0.245 1.630 3.575}} {{case_inv_3: its GDS outline is not one rectangle (none), so its width, height, origin and LEF outline are not judged}}}
+
+test audit-grid-outline-two "a boundary of two rectangles is an outline finding" -body {
+    items [with_layer $clean case_inv_3 boundary [list {0 0 480 3330} [list 960 0 $width $row]]]
+} -result {{case_inv_3 outline {2 rectangles} {1 rectangle}}}
+
+test audit-grid-outline-oblique "an oblique boundary is an outline finding" -body {
+    items [with $clean case_inv_3 oblique [list boundary [list 1 0 0 $width $row]]]
+} -result {{case_inv_3 outline oblique {1 rectangle}}}
+
+# one view
+
+test audit-grid-lef-only "a macro without a GDS is held to the frame by its SIZE and ORIGIN" -body {
+    set tables [lef_only $clean case_inv_3]
+    list [items $tables] [not_run $tables]
+} -result {{} {{case_inv_3: no GDS, so it is judged on its LEF macro alone}}}
+
+test audit-grid-lef-only-width "a macro without a GDS, 5 nm wider than three sites, is a width finding" -body {
+    set tables [lef_only $clean case_inv_3]
+    set tables [with $tables case_inv_3 macro size [list [expr {$width + 5}] $row]]
+    items [with $tables case_inv_3 lefoutline [list 0 0 [expr {$width + 5}] $row]]
+} -result {{case_inv_3 width 1.445 1.440}}
+
+test audit-grid-lef-only-origin "a macro without a GDS and with an ORIGIN of 5 nm is a finding on ORIGIN and outline" -body {
+    set tables [lef_only $clean case_inv_3]
+    set tables [with $tables case_inv_3 macro origin {5 0}]
+    items [with $tables case_inv_3 lefoutline [list -5 0 [expr {$width - 5}] $row]]
+} -result {{case_inv_3 {origin LEF} {0.005 0.000} {0.000 0.000}} {case_inv_3 {outline LEF} {-0.005 0.000 1.435 3.330} {0.000 0.000 1.440 3.330}}}
+
+test audit-grid-gds-only "a GDS cell without a macro is judged on its GDS and named" -body {
+    set tables [gds_only $clean case_inv_3]
+    list [items $tables] [not_run $tables]
+} -result {{} {{case_inv_3: no LEF macro, so its site, SIZE and ORIGIN are not judged}}}
+
+test audit-grid-placed-cell "a GDS cell that others place and that has no macro is named, not judged" -body {
+    set tables [with $clean case_nfet [dict create gds 1 top 0 layers {diff {0 0 1002 500}}]]
+    list [items $tables] [not_run $tables]
+} -result {{} {{GDS cells placed inside others and without a LEF macro count only through the cells that place them: case_nfet}}}
+
+# missing and garbled input
+
+test audit-grid-odd-list "a rectangle list of odd length stops the check" -body {
+    items [with $clean case_inv_3 layers boundary {0 0 1440}]
+} -returnCodes error -result {cell case_inv_3 layer boundary: a rectangle list needs four numbers a rectangle, not 3}
+
+test audit-grid-not-number "a coordinate that is not a number stops the check" -body {
+    items [with $clean case_inv_3 layers met1 {0 -245 1440 x}]
+} -returnCodes error -result {cell case_inv_3 layer met1: rectangle coordinate 'x' is not a whole number of database units}
+
+test audit-grid-size-garbled "a macro SIZE that is not two numbers stops the check" -body {
+    items [with $clean case_inv_3 macro size {1440}]
+} -returnCodes error -result {cell case_inv_3: macro size must be 2 whole numbers, not '1440'}
+
+test audit-grid-no-lefoutline "a macro without KLayout's outline stops the check" -body {
+    items [without $clean case_inv_3 lefoutline]
+} -returnCodes error -result {cell case_inv_3 is a LEF macro without 'lefoutline' in the geometry tables}
+
+test audit-grid-no-row-height "a description without row_height stops the check" -body {
+    items $clean [dict remove $library row_height]
+} -returnCodes error -result {the description has no row_height}
+
+test audit-grid-row-height-text "a row_height that is not a number stops the check" -body {
+    items $clean [described row_height tall]
+} -returnCodes error -result {the description's row_height must be a positive length, not 'tall'}
+
+test audit-grid-no-sites "a description without sites stops the check" -body {
+    items $clean [dict remove $library sites]
+} -returnCodes error -result {the description has no sites}
+
+test audit-grid-site-rows "a site whose height is not its rows stops the check" -body {
+    items $clean [described sites edra_unit rows 2]
+} -returnCodes error -result {site edra_unit is 3.330 um high, not its 2 rows of 3.330 um}
+
+test audit-grid-no-grid-rule "rules without x.1b stop the check" -body {
+    items $clean [described rules {}]
+} -returnCodes error -result {the rules have no x.1b value}
+
+test audit-grid-no-dbu "tables without dbu stop the check" -body {
+    items [dict remove $clean dbu]
+} -returnCodes error -result {the geometry tables have no dbu}
+
+test audit-grid-flag-garbled "a gds flag that is not 0 or 1 stops the check" -body {
+    items [with $clean case_inv_3 gds yes]
+} -returnCodes error -result {cell case_inv_3: 'gds' must be 0 or 1, not 'yes'}
+
+cleanupTests
