@@ -1,0 +1,464 @@
+# The wells check: each cell's nwell, psdm and nsdm against the bands the description
+# gives for a row, repeated over the cell's rows and carried past its sides by the
+# layer's overhang. Tap cells are held to their own implant bands.
+
+namespace eval audit::check {}
+namespace eval audit::check::wells {
+    variable sides {left right bottom top}
+}
+
+# The outline and table readers are the grid check's.
+if {[info commands audit::check::grid::outline] eq ""} {
+    source [file join [file dirname [info script]] grid.tcl]
+}
+
+# reading the description
+
+proc audit::check::wells::band {what value dbu} {
+    if {[llength $value] != 2} {
+        error "$what must be a low and a high y, not '$value'"
+    }
+    lassign $value low high
+    foreach item $value {
+        if {![string is double -strict $item]} {
+            error "$what must be a low and a high y, not '$value'"
+        }
+    }
+    set low [audit::check::grid::to_dbu $low $dbu "$what low"]
+    set high [audit::check::grid::to_dbu $high $dbu "$what high"]
+    if {$low >= $high} {
+        error "$what is empty: '$value'"
+    }
+    return [list $low $high]
+}
+
+# layer -> {bands {{low high} ...} overhang OV} in database units
+proc audit::check::wells::frame {library dbu} {
+    if {![dict exists $library wells]} {
+        error "the description has no wells"
+    }
+    set wells [dict get $library wells]
+    if {[llength $wells] % 2 || [dict size $wells] == 0} {
+        error "the description's wells are garbled or empty: '$wells'"
+    }
+    set result {}
+    dict for {layer well} $wells {
+        if {[llength $well] % 2 || ![dict exists $well y] || ![dict exists $well overhang]} {
+            error "wells $layer must give y and overhang, not '$well'"
+        }
+        set overhang [dict get $well overhang]
+        if {![string is double -strict $overhang] || $overhang < 0} {
+            error "wells $layer overhang must be a length of 0 or more, not '$overhang'"
+        }
+        set overhang [audit::check::grid::to_dbu $overhang $dbu "wells $layer overhang"]
+        set bands [list [band "wells $layer y" [dict get $well y] $dbu]]
+        dict set result $layer [list bands $bands overhang $overhang]
+    }
+    return $result
+}
+
+# tap cell -> layer -> {{low high} ...} in database units
+proc audit::check::wells::tap_bands {library dbu} {
+    if {![dict exists $library tap_cells]} {
+        error "the description has no tap_cells"
+    }
+    set taps [dict get $library tap_cells]
+    if {[llength $taps] % 2} {
+        error "the description's tap_cells are garbled"
+    }
+    set result {}
+    dict for {cell tap} $taps {
+        if {[llength $tap] % 2 || ![dict exists $tap implants]
+                || [llength [dict get $tap implants]] % 2} {
+            error "tap cell $cell must state its implants, not '$tap'"
+        }
+        dict set result $cell {}
+        dict for {layer spans} [dict get $tap implants] {
+            if {[llength $spans] == 0} {
+                error "tap cell $cell states no $layer bands"
+            }
+            set bands {}
+            foreach span $spans {
+                lappend bands [band "tap cell $cell $layer band" $span $dbu]
+            }
+            dict set result $cell $layer $bands
+        }
+    }
+    return $result
+}
+
+# expected region
+
+# The row's bands repeat over the cell's rows, odd rows flipped about their middle as
+# placed rows flip. Bands that meet are joined, so the region is a stack of disjoint
+# rectangles across the cell and its overhang.
+proc audit::check::wells::region {bands rows row outline overhang} {
+    lassign $outline x0 y0 x1 y1
+    set spans {}
+    for {set index 0} {$index < $rows} {incr index} {
+        set base [expr {$y0 + $index * $row}]
+        foreach band $bands {
+            lassign $band low high
+            if {$index % 2} {
+                lappend spans [list [expr {$base + $row - $high}] [expr {$base + $row - $low}]]
+            } else {
+                lappend spans [list [expr {$base + $low}] [expr {$base + $high}]]
+            }
+        }
+    }
+    set joined {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span low high
+        if {[llength $joined] && $low <= [lindex $joined end 1]} {
+            lset joined end 1 [expr {max([lindex $joined end 1], $high)}]
+        } else {
+            lappend joined $span
+        }
+    }
+    set result {}
+    foreach span $joined {
+        lassign $span low high
+        lappend result [list [expr {$x0 - $overhang}] $low [expr {$x1 + $overhang}] $high]
+    }
+    return $result
+}
+
+# cells between cut lines
+
+# Pieces are split at every x and y where any piece or expected rectangle has an edge,
+# so that a walk across the layer passes whole cells and neighbours share exact edges.
+proc audit::check::wells::split {pieces xs ys} {
+    set result {}
+    foreach piece $pieces {
+        lassign $piece x0 y0 x1 y1
+        set columns [list $x0]
+        foreach x $xs {
+            if {$x > $x0 && $x < $x1} {
+                lappend columns $x
+            }
+        }
+        lappend columns $x1
+        set rows [list $y0]
+        foreach y $ys {
+            if {$y > $y0 && $y < $y1} {
+                lappend rows $y
+            }
+        }
+        lappend rows $y1
+        foreach bottom [lrange $rows 0 end-1] top [lrange $rows 1 end] {
+            foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+                lappend result [list $left $bottom $right $top]
+            }
+        }
+    }
+    return $result
+}
+
+# Lines of cells: horizontal lines by {y0 y1} and vertical ones by {x0 x1}, each giving
+# the cell that starts at a coordinate (low) and the one that ends there (high).
+proc audit::check::wells::lines {cells} {
+    set rows {}
+    set columns {}
+    set index 0
+    foreach cell $cells {
+        lassign $cell x0 y0 x1 y1
+        dict set rows [list $y0 $y1] low $x0 [list $index $x1]
+        dict set rows [list $y0 $y1] high $x1 [list $index $x0]
+        dict set columns [list $x0 $x1] low $y0 [list $index $y1]
+        dict set columns [list $x0 $x1] high $y1 [list $index $y0]
+        incr index
+    }
+    list $rows $columns
+}
+
+# Walks one line from start toward higher or lower coordinates while cells follow each
+# other, and returns the cells passed as {index depth far}, or "whole" when the walk
+# reaches stop, the far side of the expected rectangle.
+proc audit::check::wells::walk {line start stop toward} {
+    set from [expr {$toward eq "high" ? "low" : "high"}]
+    set cursor $start
+    set visits {}
+    while {[dict exists $line $from $cursor]} {
+        lassign [dict get $line $from $cursor] index next
+        lappend visits [list $index [expr {abs($next - $start)}] $next]
+        set cursor $next
+        if {$stop ne "" && $cursor == $stop} {
+            return whole
+        }
+    }
+    return $visits
+}
+
+# pieces grouped by shared edges
+
+proc audit::check::wells::joined {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+    set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+    expr {($dx >= 0 && $dy > 0) || ($dx > 0 && $dy >= 0)}
+}
+
+# lists of indexes of the pieces that share an edge, directly or through others
+proc audit::check::wells::groups {pieces} {
+    set count [llength $pieces]
+    set group {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend group $index
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set from [lindex $group $j]
+            set to [lindex $group $i]
+            if {$from == $to || ![joined [lindex $pieces $i] [lindex $pieces $j]]} {
+                continue
+            }
+            set next {}
+            foreach value $group {
+                lappend next [expr {$value == $from ? $to : $value}]
+            }
+            set group $next
+        }
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        dict lappend result [lindex $group $index] $index
+    }
+    dict values $result
+}
+
+# one layer of one cell
+
+proc audit::check::wells::finding {cell item measured limit place dbu} {
+    list cell $cell check wells item $item measured $measured limit $limit \
+        place [audit::geom::rect_um $place $dbu]
+}
+
+# how each side walks: lines, the side's own coordinate, the far side, and the
+# direction into the expected rectangle
+proc audit::check::wells::walks {side rect} {
+    lassign $rect xl ya xr yb
+    switch -- $side {
+        left { list rows $xl $xr high $ya $yb }
+        right { list rows $xr $xl low $ya $yb }
+        bottom { list columns $ya $yb high $xl $xr }
+        top { list columns $yb $ya low $xl $xr }
+    }
+}
+
+# Every part of the layer missing from the expected region, or lying outside it, is
+# given to the side from which a straight walk reaches it most shallowly. A walk that
+# crosses the whole expected rectangle is left to the sides across it: a band short at
+# its top leaves a strip that the left and right sides would otherwise both claim.
+# Each side then reports its deepest part; parts no side reaches are holes or strays.
+proc audit::check::wells::compare {cell layer expected actual dbu} {
+    variable sides
+    set missing [audit::geom::not $expected $actual]
+    set extra [audit::geom::not $actual $expected]
+    set xs {}
+    set ys {}
+    foreach rect [concat $expected $missing $extra] {
+        lassign $rect x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+
+    # cells of both kinds, with the piece each came from
+    set cells {}
+    set origin {}
+    foreach kind {missing extra} pieces [list $missing $extra] {
+        set index 0
+        foreach piece $pieces {
+            foreach box [split [list $piece] $xs $ys] {
+                lappend cells $box
+                lappend origin [list $kind $index]
+            }
+            incr index
+        }
+    }
+    set inside {}
+    set outside {}
+    foreach box $cells from $origin {
+        lappend [expr {[lindex $from 0] eq "missing" ? "inside" : "outside"}] $box
+    }
+    set count_inside [llength $inside]
+    set lines(missing) [lines $inside]
+    set lines(extra) [lines $outside]
+
+    # the shallowest walk to each cell: cell -> {depth side far edge}
+    set best {}
+    foreach rect [lsort -integer -index 1 $expected] {
+        foreach side $sides {
+            lassign [walks $side $rect] axis edge stop inward low high
+            set outward [expr {$inward eq "high" ? "low" : "high"}]
+            foreach kind {missing extra} toward [list $inward $outward] \
+                    stop [list $stop {}] offset [list 0 $count_inside] {
+                lassign $lines($kind) rows columns
+                set table [expr {$axis eq "rows" ? $rows : $columns}]
+                dict for {key line} $table {
+                    lassign $key a0 a1
+                    if {$a0 < $low || $a1 > $high} {
+                        continue
+                    }
+                    set visits [walk $line $edge $stop $toward]
+                    if {$visits eq "whole"} {
+                        continue
+                    }
+                    foreach visit $visits {
+                        lassign $visit index depth far
+                        set index [expr {$index + $offset}]
+                        if {![dict exists $best $index] || $depth < [lindex [dict get $best $index] 0]} {
+                            dict set best $index [list $depth $side $far $edge]
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # each side's deepest cell, and the cells given to that side around it
+    set findings {}
+    foreach side $sides {
+        set chosen {}
+        dict for {index claim} $best {
+            lassign $claim depth claimed
+            if {$claimed eq $side} {
+                lappend chosen [list $index $depth {*}[lindex $cells $index]]
+            }
+        }
+        if {[llength $chosen] == 0} {
+            continue
+        }
+        set chosen [lsort -integer -index 2 $chosen]
+        set chosen [lsort -integer -index 3 $chosen]
+        set chosen [lsort -integer -decreasing -index 1 $chosen]
+        set worst [lindex $chosen 0 0]
+        lassign [dict get $best $worst] - - far edge
+        set worst_inside [expr {$worst < $count_inside}]
+        set near {}
+        foreach item $chosen {
+            if {([lindex $item 0] < $count_inside) == $worst_inside} {
+                lappend near [lrange $item 2 5]
+            }
+        }
+        foreach group [groups $near] {
+            set rects {}
+            foreach index $group {
+                lappend rects [lindex $near $index]
+            }
+            if {[lindex $cells $worst] in $rects} {
+                set place [audit::geom::bbox $rects]
+            }
+        }
+        lappend findings [finding $cell "$layer $side" [audit::geom::to_um $far $dbu] \
+            [audit::geom::to_um $edge $dbu] $place $dbu]
+    }
+
+    # Pieces with no cell that a side reached are a hole inside or a stray piece outside.
+    set reached {}
+    foreach index [dict keys $best] {
+        dict set reached [lindex $origin $index] 1
+    }
+    foreach kind {missing extra} item {hole stray} pieces [list $missing $extra] {
+        set candidates {}
+        foreach group [groups $pieces] {
+            set rects {}
+            set touched 0
+            foreach index $group {
+                lappend rects [lindex $pieces $index]
+                if {[dict exists $reached [list $kind $index]]} {
+                    set touched 1
+                }
+            }
+            if {!$touched} {
+                lappend candidates [list [audit::geom::area $rects] {*}[audit::geom::bbox $rects]]
+            }
+        }
+        if {[llength $candidates] == 0} {
+            continue
+        }
+        set candidates [lsort -integer -index 1 $candidates]
+        set candidates [lsort -integer -index 2 $candidates]
+        set candidates [lsort -integer -decreasing -index 0 $candidates]
+        lassign [lindex $candidates 0] - x0 y0 x1 y1
+        set size "[audit::geom::to_um [expr {$x1 - $x0}] $dbu] x\
+            [audit::geom::to_um [expr {$y1 - $y0}] $dbu]"
+        lappend findings [finding $cell "$layer $item" $size none [list $x0 $y0 $x1 $y1] $dbu]
+    }
+    return $findings
+}
+
+# the check
+
+proc audit::check::wells {library tables} {
+    set dbu [grid::dbu $tables]
+    set row [grid::row $library $dbu]
+    set frame [wells::frame $library $dbu]
+    set taps [wells::tap_bands $library $dbu]
+    lassign [grid::judged $tables] judged
+
+    set findings {}
+    set not_run {}
+    set cells 0
+    set tap_cells 0
+    set pairs 0
+    foreach cell $judged {
+        set data [dict get $tables cells $cell]
+        if {![grid::flag $cell $data gds]} {
+            lappend not_run "$cell: no GDS, so its wells are not judged"
+            continue
+        }
+        lassign [grid::outline $cell $data] outline why
+        if {$why ne ""} {
+            lappend not_run "$cell: its GDS outline is not one rectangle ($why), so its wells\
+                are not judged"
+            continue
+        }
+        lassign $outline x0 y0 x1 y1
+        set height [expr {$y1 - $y0}]
+        if {$height % $row} {
+            lappend not_run "$cell: its height of [audit::geom::to_um $height $dbu] um is not a\
+                whole number of [audit::geom::to_um $row $dbu] um rows, so its wells are not judged"
+            continue
+        }
+        set rows [expr {$height / $row}]
+        incr cells
+
+        # A tap cell's stated bands take the place of the frame's on their layers.
+        set layers $frame
+        if {[dict exists $taps $cell]} {
+            incr tap_cells
+            dict for {layer bands} [dict get $taps $cell] {
+                set overhang 0
+                if {[dict exists $frame $layer]} {
+                    set overhang [dict get $frame $layer overhang]
+                }
+                dict set layers $layer [list bands $bands overhang $overhang]
+            }
+        }
+
+        set oblique [grid::part $cell $data oblique]
+        dict for {layer well} $layers {
+            incr pairs
+            if {[dict exists $oblique $layer]} {
+                error "cell $cell: $layer has shapes that are not rectilinear\
+                    ([dict get $oblique $layer]), which the wells check cannot judge exactly"
+            }
+            set expected [wells::region [dict get $well bands] $rows $row $outline \
+                [dict get $well overhang]]
+            set actual [grid::layer $cell $data $layer]
+            if {[llength $actual] == 0} {
+                lappend findings [wells::finding $cell "$layer missing" none present \
+                    [audit::geom::bbox $expected] $dbu]
+                continue
+            }
+            lappend findings {*}[wells::compare $cell $layer $expected $actual $dbu]
+        }
+    }
+
+    set ran [list "$cells cells judged on [join [dict keys $frame] {, }] ($pairs layers in all),\
+        $tap_cells of them tap cells held to their stated implant bands"]
+    list findings $findings ran $ran not_run $not_run
+}
