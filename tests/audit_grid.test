@@ -239,4 +239,8 @@ test audit-grid-flag-garbled "a gds flag that is not 0 or 1 stops the check" -bo
     items [with $clean case_inv_3 gds yes]
 } -returnCodes error -result {cell case_inv_3: 'gds' must be 0 or 1, not 'yes'}
 
+test audit-grid-no-cells "tables without a cell to judge stop the check" -body {
+    items [dict create dbu 0.001 cells {}]
+} -returnCodes error -result {the geometry tables hold no LEF macro and no top GDS cell to judge}
+
 cleanupTests

@@ -57,7 +57,7 @@ proc um {nm} {
 
 test audit-wells-clean "the frame's cell, the tap with its own bands and a two-row cell pass" -body {
     audit::check::wells $library $clean
-} -result {findings {} ran {{3 cells judged on nwell, psdm, nsdm (9 layers in all), 1 of them tap cells held to their stated implant bands}} not_run {}}
+} -result {findings {} ran {{3 cells judged on nwell, psdm and nsdm, 9 layers in all} {tap cells held to their stated implant bands: case_tap_1}} not_run {}}
 
 test audit-wells-finding-form "a finding gives cell, check, item, measured, limit and place in um" -body {
     lindex [dict get [audit::check::wells $library [move_edge $clean case_inv_3 nwell right -5]] findings] 0
@@ -103,6 +103,18 @@ test audit-wells-corner-notch "a notch at a corner goes to the side it is shallo
     items [with_layer $clean case_inv_3 psdm [list {0 1660 1440 3220} {0 3220 1340 3520}]]
 } -result {{case_inv_3 {psdm right} 1.340 1.440}}
 
+test audit-wells-corner-notch-crossed "a corner notch stays with its side when another shape's edge crosses it" -body {
+    items [with_layer $clean case_inv_3 psdm [list {0 1660 1440 3220} {0 3220 1340 3520} {1600 3500 1700 3600}]]
+} -result {{case_inv_3 {psdm right} 1.340 1.440} {case_inv_3 {psdm stray} {0.100 x 0.100} none}}
+
+test audit-wells-corner-notch-and-top "a corner notch in a band short at its top is a finding on each side" -body {
+    items [with_layer $clean case_inv_3 psdm [list {0 1660 1440 3220} {0 3220 1340 3515}]]
+} -result {{case_inv_3 {psdm right} 1.340 1.440} {case_inv_3 {psdm top} 3.515 3.520}}
+
+test audit-wells-square-notch "a square notch at a corner goes to the first side in order" -body {
+    items [with_layer $clean case_inv_3 psdm [list {0 1660 1440 3420} {0 3420 1340 3520}]]
+} -result {{case_inv_3 {psdm right} 1.340 1.440}}
+
 test audit-wells-two-sides "a layer short on two sides is a finding on each" -body {
     set tables [with_layer $clean case_inv_3 nwell [list [list -$overhang $nwell_low 1625 3515]]]
     list [items $tables] [places $tables]
@@ -118,6 +130,12 @@ test audit-wells-hole "an uncovered piece inside the band is a hole" -body {
         [list -$overhang 2005 1630 $nwell_high]]]
     list [items $tables] [places $tables]
 } -result {{{case_inv_3 {nwell hole} {0.005 x 0.005} none}} {{0.500 2.000 0.505 2.005}}}
+
+test audit-wells-hook "a notch that turns under the layer is a side finding and a hole for its hidden arm" -body {
+    set tables [with_layer $clean case_inv_3 psdm {{0 1660 1440 2000} {0 2000 1140 2100}
+        {0 2100 1140 2500} {1240 2100 1440 2500} {0 2500 1440 3520}}]
+    list [items $tables] [places $tables]
+} -result {{{case_inv_3 {psdm right} 1.140 1.440} {case_inv_3 {psdm hole} {0.100 x 0.400} none}} {{1.140 2.000 1.440 2.100} {1.140 2.100 1.240 2.500}}}
 
 test audit-wells-gap "a gap across the whole band is a hole, not a side" -body {
     items [with_layer $clean case_inv_3 nwell [list \
@@ -275,5 +293,9 @@ test audit-wells-no-tap-cells "a description without tap_cells stops the check" 
 test audit-wells-tap-band-garbled "a tap band that is not two numbers stops the check" -body {
     items $clean [described tap_cells case_tap_1 implants psdm {{0.255 x}}]
 } -returnCodes error -result {tap cell case_tap_1 psdm band must be a low and a high y, not '0.255 x'}
+
+test audit-wells-no-cells "tables without a cell to judge stop the check" -body {
+    items [dict create dbu 0.001 cells {}]
+} -returnCodes error -result {the geometry tables hold no LEF macro and no top GDS cell to judge}
 
 cleanupTests

@@ -48,8 +48,11 @@ proc audit::check::grid::row {library dbu} {
 
 # sites as name -> {width height rows} in database units
 proc audit::check::grid::sites {library dbu} {
-    if {![dict exists $library sites] || [dict size [dict get $library sites]] == 0} {
+    if {![dict exists $library sites] || [llength [dict get $library sites]] == 0} {
         error "the description has no sites"
+    }
+    if {[llength [dict get $library sites]] % 2} {
+        error "the description's sites are garbled: [dict get $library sites]"
     }
     set row [row $library $dbu]
     set result {}
@@ -152,6 +155,9 @@ proc audit::check::grid::judged {tables} {
         } elseif {[flag $cell $data gds]} {
             lappend placed $cell
         }
+    }
+    if {[llength $judged] == 0} {
+        error "the geometry tables hold no LEF macro and no top GDS cell to judge"
     }
     return [list $judged $placed]
 }

@@ -123,10 +123,11 @@ proc audit::check::wells::region {bands rows row outline overhang} {
     return $result
 }
 
-# cells between cut lines
+# tiles between cut lines
 
-# Pieces are split at every x and y where any piece or expected rectangle has an edge,
-# so that a walk across the layer passes whole cells and neighbours share exact edges.
+# Pieces are split at every x and y where an expected rectangle or a shape of the layer
+# has an edge. The tiles are then the same whatever order the shapes come in, a walk
+# across the layer passes whole tiles, and neighbours share exact edges.
 proc audit::check::wells::split {pieces xs ys} {
     set result {}
     foreach piece $pieces {
@@ -154,14 +155,14 @@ proc audit::check::wells::split {pieces xs ys} {
     return $result
 }
 
-# Lines of cells: horizontal lines by {y0 y1} and vertical ones by {x0 x1}, each giving
-# the cell that starts at a coordinate (low) and the one that ends there (high).
-proc audit::check::wells::lines {cells} {
+# Lines of tiles: horizontal lines by {y0 y1} and vertical ones by {x0 x1}, each giving
+# the tile that starts at a coordinate (low) and the one that ends there (high).
+proc audit::check::wells::lines {tiles} {
     set rows {}
     set columns {}
     set index 0
-    foreach cell $cells {
-        lassign $cell x0 y0 x1 y1
+    foreach tile $tiles {
+        lassign $tile x0 y0 x1 y1
         dict set rows [list $y0 $y1] low $x0 [list $index $x1]
         dict set rows [list $y0 $y1] high $x1 [list $index $x0]
         dict set columns [list $x0 $x1] low $y0 [list $index $y1]
@@ -171,22 +172,22 @@ proc audit::check::wells::lines {cells} {
     list $rows $columns
 }
 
-# Walks one line from start toward higher or lower coordinates while cells follow each
-# other, and returns the cells passed as {index depth far}, or "whole" when the walk
-# reaches stop, the far side of the expected rectangle.
+# Walks one line from start toward higher or lower coordinates while tiles follow each
+# other, and returns whether the walk reached stop (the far side of the expected
+# rectangle), its depth, and the tiles passed as {index far}.
 proc audit::check::wells::walk {line start stop toward} {
     set from [expr {$toward eq "high" ? "low" : "high"}]
     set cursor $start
     set visits {}
     while {[dict exists $line $from $cursor]} {
         lassign [dict get $line $from $cursor] index next
-        lappend visits [list $index [expr {abs($next - $start)}] $next]
+        lappend visits [list $index $next]
         set cursor $next
         if {$stop ne "" && $cursor == $stop} {
-            return whole
+            break
         }
     }
-    return $visits
+    list [expr {$stop ne "" && $cursor == $stop}] [expr {abs($cursor - $start)}] $visits
 }
 
 # pieces grouped by shared edges
@@ -234,8 +235,8 @@ proc audit::check::wells::finding {cell item measured limit place dbu} {
         place [audit::geom::rect_um $place $dbu]
 }
 
-# how each side walks: lines, the side's own coordinate, the far side, and the
-# direction into the expected rectangle
+# how each side walks: lines, the side's own coordinate, the far side, the direction
+# into the expected rectangle, and the stretch of lines the side spans
 proc audit::check::wells::walks {side rect} {
     lassign $rect xl ya xr yb
     switch -- $side {
@@ -246,18 +247,22 @@ proc audit::check::wells::walks {side rect} {
     }
 }
 
-# Every part of the layer missing from the expected region, or lying outside it, is
-# given to the side from which a straight walk reaches it most shallowly. A walk that
-# crosses the whole expected rectangle is left to the sides across it: a band short at
-# its top leaves a strip that the left and right sides would otherwise both claim.
-# Each side then reports its deepest part; parts no side reaches are holes or strays.
+# Each side walks straight lines in from its edge through the missing part of the layer
+# and out through the part outside the expected region. Every tile goes to the
+# shallowest walk that reaches it, the first one walked on a tie (expected rectangles
+# from the bottom, sides in the order left, right, bottom, top): a notch at a corner,
+# 0.1 um across and 0.3 um deep, is then a fault of the side it is 0.1 um from. A walk
+# that crosses the whole expected rectangle is left to the sides across it, as a band
+# short at its top leaves a strip that the left and right sides would both claim.
+# Each side reports the farthest tile it holds; tiles no walk reaches are holes inside
+# or strays outside.
 proc audit::check::wells::compare {cell layer expected actual dbu} {
     variable sides
     set missing [audit::geom::not $expected $actual]
     set extra [audit::geom::not $actual $expected]
     set xs {}
     set ys {}
-    foreach rect [concat $expected $missing $extra] {
+    foreach rect [concat $expected $actual] {
         lassign $rect x0 y0 x1 y1
         lappend xs $x0 $x1
         lappend ys $y0 $y1
@@ -265,50 +270,48 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
 
-    # cells of both kinds, with the piece each came from
-    set cells {}
+    # tiles of both kinds, missing first, with the piece each came from
+    set tiles {}
     set origin {}
     foreach kind {missing extra} pieces [list $missing $extra] {
         set index 0
         foreach piece $pieces {
-            foreach box [split [list $piece] $xs $ys] {
-                lappend cells $box
+            foreach tile [split [list $piece] $xs $ys] {
+                lappend tiles $tile
                 lappend origin [list $kind $index]
             }
             incr index
         }
     }
-    set inside {}
-    set outside {}
-    foreach box $cells from $origin {
-        lappend [expr {[lindex $from 0] eq "missing" ? "inside" : "outside"}] $box
-    }
-    set count_inside [llength $inside]
-    set lines(missing) [lines $inside]
-    set lines(extra) [lines $outside]
+    set count [llength [split $missing $xs $ys]]
+    set lines(missing) [lines [lrange $tiles 0 [expr {$count - 1}]]]
+    set lines(extra) [lines [lrange $tiles $count end]]
 
-    # the shallowest walk to each cell: cell -> {depth side far edge}
+    # the shallowest walk to each tile: tile -> {walk's depth, side, tile's far edge, side's edge}
     set best {}
+    set seen {}
     foreach rect [lsort -integer -index 1 $expected] {
         foreach side $sides {
             lassign [walks $side $rect] axis edge stop inward low high
             set outward [expr {$inward eq "high" ? "low" : "high"}]
             foreach kind {missing extra} toward [list $inward $outward] \
-                    stop [list $stop {}] offset [list 0 $count_inside] {
+                    stop [list $stop {}] offset [list 0 $count] {
                 lassign $lines($kind) rows columns
-                set table [expr {$axis eq "rows" ? $rows : $columns}]
-                dict for {key line} $table {
+                dict for {key line} [expr {$axis eq "rows" ? $rows : $columns}] {
                     lassign $key a0 a1
                     if {$a0 < $low || $a1 > $high} {
                         continue
                     }
-                    set visits [walk $line $edge $stop $toward]
-                    if {$visits eq "whole"} {
+                    lassign [walk $line $edge $stop $toward] whole depth visits
+                    foreach visit $visits {
+                        dict set seen [expr {[lindex $visit 0] + $offset}] 1
+                    }
+                    if {$whole} {
                         continue
                     }
                     foreach visit $visits {
-                        lassign $visit index depth far
-                        set index [expr {$index + $offset}]
+                        lassign $visit index far
+                        incr index $offset
                         if {![dict exists $best $index] || $depth < [lindex [dict get $best $index] 0]} {
                             dict set best $index [list $depth $side $far $edge]
                         }
@@ -318,45 +321,49 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
         }
     }
 
-    # each side's deepest cell, and the cells given to that side around it
+    # Each side's tiles are grouped where they touch; the group reaching farthest from
+    # its edge is the side's finding, the lowest then leftmost on a tie.
     set findings {}
     foreach side $sides {
-        set chosen {}
-        dict for {index claim} $best {
-            lassign $claim depth claimed
-            if {$claimed eq $side} {
-                lappend chosen [list $index $depth {*}[lindex $cells $index]]
+        set candidates {}
+        foreach inside {1 0} {
+            set held {}
+            set reach {}
+            dict for {index claim} $best {
+                lassign $claim - claimed far edge
+                if {$claimed eq $side && ($index < $count) == $inside} {
+                    lappend held [lindex $tiles $index]
+                    lappend reach [list [expr {abs($far - $edge)}] $far $edge]
+                }
+            }
+            foreach group [groups $held] {
+                set rects {}
+                set deepest {0}
+                foreach index $group {
+                    lappend rects [lindex $held $index]
+                    if {[lindex $reach $index 0] > [lindex $deepest 0]} {
+                        set deepest [lindex $reach $index]
+                    }
+                }
+                lappend candidates [concat $deepest [audit::geom::bbox $rects]]
             }
         }
-        if {[llength $chosen] == 0} {
+        if {[llength $candidates] == 0} {
             continue
         }
-        set chosen [lsort -integer -index 2 $chosen]
-        set chosen [lsort -integer -index 3 $chosen]
-        set chosen [lsort -integer -decreasing -index 1 $chosen]
-        set worst [lindex $chosen 0 0]
-        lassign [dict get $best $worst] - - far edge
-        set worst_inside [expr {$worst < $count_inside}]
-        set near {}
-        foreach item $chosen {
-            if {([lindex $item 0] < $count_inside) == $worst_inside} {
-                lappend near [lrange $item 2 5]
-            }
-        }
-        foreach group [groups $near] {
-            set rects {}
-            foreach index $group {
-                lappend rects [lindex $near $index]
-            }
-            if {[lindex $cells $worst] in $rects} {
-                set place [audit::geom::bbox $rects]
-            }
-        }
+        set candidates [lsort -integer -index 3 $candidates]
+        set candidates [lsort -integer -index 4 $candidates]
+        set candidates [lsort -integer -decreasing -index 0 $candidates]
+        lassign [lindex $candidates 0] - far edge x0 y0 x1 y1
         lappend findings [finding $cell "$layer $side" [audit::geom::to_um $far $dbu] \
-            [audit::geom::to_um $edge $dbu] $place $dbu]
+            [audit::geom::to_um $edge $dbu] [list $x0 $y0 $x1 $y1] $dbu]
     }
 
-    # Pieces with no cell that a side reached are a hole inside or a stray piece outside.
+    # Pieces with no tile that a walk reached are a hole inside or a stray piece outside.
+    # Missing tiles that no walk even passed, hidden behind the layer from all four
+    # sides, are a hole too, though their piece is reached: the far arm of a notch that
+    # turns under the layer is measured there rather than lost. Tiles outside have no
+    # such rule, as the corner beyond two sides that both grew is passed by no walk.
     set reached {}
     foreach index [dict keys $best] {
         dict set reached [lindex $origin $index] 1
@@ -373,6 +380,21 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
                 }
             }
             if {!$touched} {
+                lappend candidates [list [audit::geom::area $rects] {*}[audit::geom::bbox $rects]]
+            }
+        }
+        if {$kind eq "missing"} {
+            set hidden {}
+            for {set index 0} {$index < $count} {incr index} {
+                if {![dict exists $seen $index]} {
+                    lappend hidden [lindex $tiles $index]
+                }
+            }
+            foreach group [groups $hidden] {
+                set rects {}
+                foreach index $group {
+                    lappend rects [lindex $hidden $index]
+                }
                 lappend candidates [list [audit::geom::area $rects] {*}[audit::geom::bbox $rects]]
             }
         }
@@ -402,7 +424,7 @@ proc audit::check::wells {library tables} {
     set findings {}
     set not_run {}
     set cells 0
-    set tap_cells 0
+    set tap_cells {}
     set pairs 0
     foreach cell $judged {
         set data [dict get $tables cells $cell]
@@ -429,7 +451,7 @@ proc audit::check::wells {library tables} {
         # A tap cell's stated bands take the place of the frame's on their layers.
         set layers $frame
         if {[dict exists $taps $cell]} {
-            incr tap_cells
+            lappend tap_cells $cell
             dict for {layer bands} [dict get $taps $cell] {
                 set overhang 0
                 if {[dict exists $frame $layer]} {
@@ -458,7 +480,13 @@ proc audit::check::wells {library tables} {
         }
     }
 
-    set ran [list "$cells cells judged on [join [dict keys $frame] {, }] ($pairs layers in all),\
-        $tap_cells of them tap cells held to their stated implant bands"]
+    set names [dict keys $frame]
+    if {[llength $names] > 1} {
+        set names [concat [join [lrange $names 0 end-1] {, }] and [lindex $names end]]
+    }
+    set ran [list "$cells cells judged on $names, $pairs layers in all"]
+    if {[llength $tap_cells]} {
+        lappend ran "tap cells held to their stated implant bands: [join $tap_cells {, }]"
+    }
     list findings $findings ran $ran not_run $not_run
 }
