@@ -334,8 +334,8 @@ proc audit::check::grid {library tables} {
                     error "cell $cell: offgrid $layer reads '$entry', which names no vertex\
                         off the $step_um um grid"
                 }
-                lappend findings [grid::finding $cell "vertex $layer" [grid::pair [list $x $y] $dbu] \
-                    $step_um [list $x $y $x $y] $dbu]
+                lappend findings [grid::finding $cell "vertex $layer" \
+                    [grid::pair [list $x $y] $dbu] $step_um [list $x $y $x $y] $dbu]
             }
             set oblique [grid::part $cell $data oblique]
             foreach layer [lsort [dict keys [grid::part $cell $data layers]]] {
@@ -346,8 +346,8 @@ proc audit::check::grid {library tables} {
                 }
                 set corner [grid::off_corner $rects $step]
                 if {[llength $corner]} {
-                    lappend findings [grid::finding $cell "vertex $layer" [grid::pair $corner $dbu] \
-                        $step_um [concat $corner $corner] $dbu]
+                    lappend findings [grid::finding $cell "vertex $layer" \
+                        [grid::pair $corner $dbu] $step_um [concat $corner $corner] $dbu]
                 }
             }
         } else {
@@ -399,7 +399,8 @@ proc audit::check::grid {library tables} {
     }
 
     set ran [list "[llength $judged] cells judged: $from_gds on their GDS outline and on the\
-        vertices of $vertex_layers layers against the $step_um um grid, $from_lef on their LEF macro"]
+        vertices of $vertex_layers layers against the $step_um um grid, $from_lef on their\
+        LEF macro"]
     if {[llength $placed]} {
         lappend not_run "GDS cells placed inside others and without a LEF macro count only\
             through the cells that place them: [join $placed {, }]"

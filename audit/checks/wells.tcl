@@ -274,6 +274,9 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
     set tiles {}
     set origin {}
     foreach kind {missing extra} pieces [list $missing $extra] {
+        if {$kind eq "extra"} {
+            set count [llength $tiles]
+        }
         set index 0
         foreach piece $pieces {
             foreach tile [split [list $piece] $xs $ys] {
@@ -283,11 +286,10 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
             incr index
         }
     }
-    set count [llength [split $missing $xs $ys]]
     set lines(missing) [lines [lrange $tiles 0 [expr {$count - 1}]]]
     set lines(extra) [lines [lrange $tiles $count end]]
 
-    # the shallowest walk to each tile: tile -> {walk's depth, side, tile's far edge, side's edge}
+    # the shallowest walk to each tile, as tile -> {depth side far edge}
     set best {}
     set seen {}
     foreach rect [lsort -integer -index 1 $expected] {
@@ -312,7 +314,8 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
                     foreach visit $visits {
                         lassign $visit index far
                         incr index $offset
-                        if {![dict exists $best $index] || $depth < [lindex [dict get $best $index] 0]} {
+                        if {![dict exists $best $index]
+                                || $depth < [lindex [dict get $best $index] 0]} {
                             dict set best $index [list $depth $side $far $edge]
                         }
                     }
