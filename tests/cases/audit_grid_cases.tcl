@@ -116,6 +116,7 @@ proc audit_grid_cases::cell {sites rows site_name {implants {}}} {
         }
         dict set layers $layer [flat [merge $pieces]]
     }
+
     # rails on every row line, VGND at the bottom of the cell and on alternate lines
     set rails {}
     for {set index 0} {$index <= $rows} {incr index} {
