@@ -1,0 +1,164 @@
+# Test helpers that turn a library description into the audit's geometry tables, the
+# way the audit's entry runs the table scripts. Sourced by the audit's tests, or run as
+#     tclsh tests/cases/audit_tables.tcl DESCRIPTION FOLDER
+# to time the table scripts and the reader on a real library.
+
+namespace eval audit_case {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable python python3
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    }
+}
+
+source [file join $audit_case::root audit geometry.tcl]
+source [file join $audit_case::root audit tables.tcl]
+
+# Runs a command and returns its exit status and its output and errors together.
+proc audit_case::run {args} {
+    set status 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "[lindex $args 0] did not run: $output"
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# Writes a test library into FOLDER with audit_library.py's arguments and returns the
+# path of its description.
+proc audit_case::library {folder args} {
+    variable root
+    variable python
+    file delete -force $folder
+    lassign [run $python [file join $root tests cases audit_library.py] $folder {*}$args] status output
+    if {$status} {
+        error "audit_library.py failed: $output"
+    }
+    return [file join $folder library.tcl]
+}
+
+# A description sourced as the entry sources it, in an interpreter of its own with
+# here set to its folder, and its rules file in place of the rules path.
+proc audit_case::load {path} {
+    set interp [interp create]
+    try {
+        $interp eval [list set here [file dirname [file normalize $path]]]
+        $interp eval {set library {}}
+        $interp eval [list source $path]
+        set library [$interp eval {set library}]
+        $interp eval {set rules {}}
+        $interp eval [list source [dict get $library rules]]
+        dict set library rules [$interp eval {set rules}]
+    } finally {
+        interp delete $interp
+    }
+    return $library
+}
+
+# shapes.py's command line for a loaded library; options are added at the end
+proc audit_case::shapes_command {library output args} {
+    variable root
+    variable python
+    set command [list $python [file join $root audit klayout shapes.py] --output $output \
+        --grid [dict get $library rules x.1b value]]
+    lappend command --layers
+    dict for {name spec} [dict get $library layers] {
+        lappend command $name=$spec
+    }
+    lappend command --labels
+    dict for {spec name} [dict get $library labels] {
+        lappend command $spec=$name
+    }
+    lappend command --connect
+    foreach pair [dict get $library connect] {
+        lappend command [join $pair :]
+    }
+    lappend command --gds {*}[dict get $library gds]
+    if {[llength [dict get $library lef]]} {
+        lappend command --lef {*}[dict get $library lef]
+    }
+    if {[llength [dict get $library technology_lef]]} {
+        lappend command --technology-lef {*}[dict get $library technology_lef]
+    }
+    if {[dict exists $library placed] && [llength [dict get $library placed]]} {
+        lappend command --def {*}[dict get $library placed]
+    }
+    return [concat $command $args]
+}
+
+proc audit_case::shapes {library output args} {
+    run {*}[shapes_command $library $output {*}$args]
+}
+
+proc audit_case::macros {library output} {
+    variable root
+    set saved [array get ::env AUDIT_*]
+    set ::env(AUDIT_TECHNOLOGY_LEF) [join [dict get $library technology_lef] " "]
+    set ::env(AUDIT_LEF) [join [dict get $library lef] " "]
+    set ::env(AUDIT_OUTPUT) $output
+    try {
+        run openroad -no_init -no_splash -exit [file join $root audit openroad macros.tcl]
+    } finally {
+        foreach name {AUDIT_TECHNOLOGY_LEF AUDIT_LEF AUDIT_OUTPUT} {
+            unset -nocomplain ::env($name)
+        }
+        array set ::env $saved
+    }
+}
+
+# Both table scripts and the reader; a script that fails is an error naming it.
+# Options are shapes.py's.
+proc audit_case::tables {library folder args} {
+    file mkdir $folder
+    set shapes [file join $folder shapes.tables]
+    set macros [file join $folder macros.tables]
+    lassign [shapes $library $shapes {*}$args] status output
+    if {$status} {
+        error "shapes.py failed: $output"
+    }
+    lassign [macros $library $macros] status output
+    if {$status} {
+        error "macros.tcl failed: [lindex [split [string trim $output] \n] end]"
+    }
+    audit::tables::read $shapes $macros
+}
+
+# timing run
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh tests/cases/audit_tables.tcl DESCRIPTION FOLDER"
+        exit 2
+    }
+    lassign $argv description folder
+    file mkdir $folder
+    set library [audit_case::load $description]
+    set shapes [file join $folder shapes.tables]
+    set macros [file join $folder macros.tables]
+    foreach {step script} {
+        shapes.py {audit_case::shapes $library $shapes}
+        macros.tcl {audit_case::macros $library $macros}
+    } {
+        set begun [clock milliseconds]
+        lassign [eval $script] status output
+        puts [format "%s: %.2f s, exit %d" $step [expr {([clock milliseconds] - $begun) / 1000.0}] $status]
+        if {$status} {
+            puts $output
+            exit 1
+        }
+    }
+    set begun [clock milliseconds]
+    set tables [audit::tables::read $shapes $macros]
+    puts [format "reader: %.2f s, %d cells, %d placed DEF" \
+        [expr {([clock milliseconds] - $begun) / 1000.0}] \
+        [dict size [dict get $tables cells]] [dict size [dict get $tables placed]]]
+    foreach path [list $shapes $macros] {
+        set handle [open $path]
+        set lines [llength [split [string trimright [read $handle] \n] \n]]
+        close $handle
+        puts [format "%s: %d lines, %.1f MB" [file tail $path] $lines [expr {[file size $path] / 1e6}]]
+    }
+}
