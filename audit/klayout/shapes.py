@@ -73,8 +73,10 @@ class Table:
         os.replace(scratch, path)
 
 
+# A merged region as disjoint horizontal strips, a flat coordinate list. The strip of
+# a slanted edge is a trapezoid and is written as its bounding box, which may overlap
+# its neighbour; the oblique record tells the checks not to judge such a layer.
 def rects(region):
-    """A merged region as disjoint horizontal strips, a flat coordinate list."""
     values = []
     strips = []
     for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_simple).each():
@@ -279,16 +281,18 @@ class Cells:
             extraction.connect(regions[layer], text)
         extraction.extract_netlist()
         circuit = extraction.netlist().circuit_by_name(cell.name)
+        # KLayout makes no circuit of a cell without shapes on the conducting layers.
+        if circuit is None:
+            return
         nets = {}
-        if circuit is not None:
-            for net in circuit.each_net():
-                if not net.name:
-                    continue
-                for layer, region in regions.items():
-                    shapes = extraction.shapes_of_net(net, region, True)
-                    if not shapes.is_empty():
-                        nets.setdefault(net.name, {}).setdefault(layer, db.Region())
-                        nets[net.name][layer] += shapes
+        for net in circuit.each_net():
+            if not net.name:
+                continue
+            for layer, region in regions.items():
+                shapes = extraction.shapes_of_net(net, region, True)
+                if not shapes.is_empty():
+                    nets.setdefault(net.name, {}).setdefault(layer, db.Region())
+                    nets[net.name][layer] += shapes
         for net in sorted(nets):
             for layer in sorted(nets[net]):
                 table.add("net", word(name), word(net), word(layer), rects(nets[net][layer].merged()))
