@@ -265,7 +265,7 @@ test audit_tables-def-garbled "a DEF with an unknown orientation fails" -body {
 
 test audit_tables-def-macro "a DEF placing a macro no LEF has fails" -body {
     broken placed $def
-} -result [list 2 "shapes.py: $def: component t1 is a audit_tap, which no cell LEF has" 0]
+} -result [list 2 "shapes.py: $def: component t1 places audit_tap, which no cell LEF has" 0]
 
 test audit_tables-layer-spec "a layer given as other than layer/datatype fails" -body {
     broken "" "" --layers li1=67-20

@@ -208,7 +208,7 @@ def read_def(path, dbu, lefs, macros):
             continue
         master = instance.cell.name
         if master not in macros:
-            raise Failure(f"{path}: component {name} is a {master}, which no cell LEF has")
+            raise Failure(f"{path}: component {name} places {master}, which no cell LEF has")
         # DEF places the lower left corner of the oriented outline, so the point is
         # taken back from the outline as KLayout placed it.
         placed = instance.cell.bbox_per_layer(outline).transformed(instance.trans)
