@@ -140,38 +140,34 @@ proc audit::run_tool {what command log} {
     }
 }
 
-proc audit::tables {library folder} {
-    set dbu_grid [dict get $library rules x.1b value]
-    set command [list [python] [file join $::audit_root klayout shapes.py] \
-        --output [file join $folder shapes.tables] --grid $dbu_grid]
+proc audit::shapes_command {library output} {
+    set command [list [python] [file join $::audit_root klayout shapes.py] --output $output \
+        --grid [dict get $library rules x.1b value]]
+    lappend command --layers
     dict for {name spec} [dict get $library layers] {
-        lappend command --layer $name=$spec
+        lappend command $name=$spec
     }
+    lappend command --labels
     dict for {spec name} [dict get $library labels] {
-        lappend command --label $spec=$name
+        lappend command $spec=$name
     }
+    lappend command --connect
     foreach pair [dict get $library connect] {
-        lappend command --connect [join $pair :]
+        lappend command [join $pair :]
     }
-    dict for {lef gds} [dict get $library lef_layers] {
-        lappend command --lef-layer $lef=$gds
+    lappend command --gds {*}[dict get $library gds]
+    lappend command --lef {*}[dict get $library lef]
+    lappend command --technology-lef {*}[dict get $library technology_lef]
+    if {[dict exists $library placed] && [llength [dict get $library placed]]} {
+        lappend command --def {*}[dict get $library placed]
     }
-    foreach name [dict get $library gds] {
-        lappend command --gds $name
-    }
-    foreach name [dict get $library technology_lef] {
-        lappend command --technology-lef $name
-    }
-    foreach name [dict get $library lef] {
-        lappend command --lef $name
-    }
-    if {[dict exists $library placed]} {
-        foreach name [dict get $library placed] {
-            lappend command --def $name
-        }
-    }
+    return $command
+}
+
+proc audit::tables {library folder} {
+    set command [shapes_command $library [file join $folder shapes.tables]]
     if {[llength [dict get $library gds]] > 1} {
-        lappend command --library-gds [file join $folder library.gds]
+        lappend command --merged-gds [file join $folder library.gds]
     }
 
     set start [clock milliseconds]
@@ -301,4 +297,6 @@ proc audit::main {arguments} {
     exit 0
 }
 
-audit::main $argv
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    audit::main $argv
+}

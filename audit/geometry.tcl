@@ -26,6 +26,18 @@ proc audit::geom::rects {flat} {
     return $result
 }
 
+# a layer's list of rectangles as the geometry tables hold it
+proc audit::geom::shapes {value} {
+    set result {}
+    foreach rect $value {
+        if {[llength $rect] != 4} {
+            error "a rectangle needs four numbers, not '$rect'"
+        }
+        lappend result {*}[rects $rect]
+    }
+    return $result
+}
+
 proc audit::geom::area {shapes} {
     set total 0
     foreach rect $shapes {

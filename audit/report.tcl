@@ -179,8 +179,6 @@ proc audit::report::write_markers {library folder checks} {
     set command [list [audit::python] [file join $::audit_root klayout markers.py] \
         --findings [file join $folder findings.tsv] --output [file join $folder markers.lyrdb] \
         --gds $gds --top [dict get $library name]]
-    foreach check $checks {
-        lappend command --category $check
-    }
+    lappend command --checks {*}$checks
     audit::run_tool "marker database" $command [file join $folder markers.log]
 }

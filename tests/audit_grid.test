@@ -61,11 +61,11 @@ test audit-grid-finding-form "a finding gives cell, check, item, measured, limit
 # origin
 
 test audit-grid-origin-x "an outline 5 nm right of 0 0 is an origin finding, and the LEF then disagrees" -body {
-    items [with $clean case_inv_3 layers boundary [list 5 0 [expr {$width + 5}] $row]]
+    items [with $clean case_inv_3 layers boundary [list [list 5 0 [expr {$width + 5}] $row]]]
 } -result {{case_inv_3 origin {0.005 0.000} {0.000 0.000}} {case_inv_3 {origin LEF} {0.000 0.000} {-0.005 0.000}} {case_inv_3 {outline LEF} {0.000 0.000 1.440 3.330} {0.005 0.000 1.445 3.330}}}
 
 test audit-grid-origin-y "an outline 5 nm below 0 0 in a GDS without a macro is an origin finding alone" -body {
-    items [with [gds_only $clean case_inv_3] case_inv_3 layers boundary [list 0 -5 $width [expr {$row - 5}]]]
+    items [with [gds_only $clean case_inv_3] case_inv_3 layers boundary [list [list 0 -5 $width [expr {$row - 5}]]]]
 } -result {{case_inv_3 origin {0.000 -0.005} {0.000 0.000}}}
 
 # width and height
@@ -96,7 +96,7 @@ test audit-grid-two-rows-without-macro "two rows without a macro pass as whole r
 
 test audit-grid-two-rows-without-macro-short "two rows less 5 nm without a macro are held to the nearest whole rows" -body {
     items [with [gds_only $clean case_double_3] case_double_3 layers boundary \
-        [list 0 0 $width [expr {2 * $row - 5}]]]
+        [list [list 0 0 $width [expr {2 * $row - 5}]]]]
 } -result {{case_double_3 height 6.655 6.660}}
 
 # vertices
@@ -107,15 +107,15 @@ test audit-grid-vertex-table "a vertex the table counts off the grid is a findin
 } -result {{{case_inv_3 {vertex met1} {1.002 0.245} 0.005}} {{1.002 0.245 1.002 0.245}}}
 
 test audit-grid-vertex-off "a rectangle edge 2 nm off the grid is a finding though the table has no count" -body {
-    items [with $clean case_inv_3 layers li1 {240 0 412 500}]
+    items [with $clean case_inv_3 layers li1 {{240 0 412 500}}]
 } -result {{case_inv_3 {vertex li1} {0.412 0.000} 0.005}}
 
 test audit-grid-vertex-on "a rectangle edge moved 5 nm stays on the grid" -body {
-    items [with $clean case_inv_3 layers li1 {240 0 415 500}]
+    items [with $clean case_inv_3 layers li1 {{240 0 415 500}}]
 } -result {}
 
 test audit-grid-vertex-oblique "an oblique layer is left to the table's count" -body {
-    items [with [with $clean case_inv_3 layers li1 {240 0 412 500}] case_inv_3 oblique {li1 {1 240 0 412 500}}]
+    items [with [with $clean case_inv_3 layers li1 {{240 0 412 500}}] case_inv_3 oblique {li1 {1 240 0 412 500}}]
 } -result {}
 
 test audit-grid-vertex-table-on-grid "a count that names a vertex on the grid stops the check" -body {
@@ -196,11 +196,11 @@ test audit-grid-placed-cell "a GDS cell that others place and that has no macro 
 # missing and garbled input
 
 test audit-grid-odd-list "a rectangle list of odd length stops the check" -body {
-    items [with $clean case_inv_3 layers boundary {0 0 1440}]
-} -returnCodes error -result {cell case_inv_3 layer boundary: a rectangle list needs four numbers a rectangle, not 3}
+    items [with $clean case_inv_3 layers boundary {{0 0 1440}}]
+} -returnCodes error -result {cell case_inv_3 layer boundary: a rectangle needs four numbers, not '0 0 1440'}
 
 test audit-grid-not-number "a coordinate that is not a number stops the check" -body {
-    items [with $clean case_inv_3 layers met1 {0 -245 1440 x}]
+    items [with $clean case_inv_3 layers met1 {{0 -245 1440 x}}]
 } -returnCodes error -result {cell case_inv_3 layer met1: rectangle coordinate 'x' is not a whole number of database units}
 
 test audit-grid-size-garbled "a macro SIZE that is not two numbers stops the check" -body {

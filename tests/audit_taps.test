@@ -276,7 +276,7 @@ test audit-taps-garbled-rect "a rectangle of three numbers cannot run" -body {
     set tables $clean
     dict set tables cells case_tap_1 layers tap {{135 380 345} {135 2400 345 2950}}
     taps $tables
-} -returnCodes error -result {taps: cell case_tap_1 layer tap: a rectangle list needs four numbers a rectangle, not 7}
+} -returnCodes error -result {taps: cell case_tap_1 layer tap: a rectangle needs four numbers, not '135 380 345'}
 
 test audit-taps-no-tap-cells "a description without tap_cells cannot run" -body {
     taps $clean [dict remove [audit_tap_cases::library] tap_cells]

@@ -240,7 +240,7 @@ test audit-wells-two-rows-nsdm "the second row's nsdm 5 nm past its flipped edge
 # cells not judged
 
 test audit-wells-odd-height "a cell of no whole number of rows is named and not judged" -body {
-    set tables [with $clean case_inv_3 layers boundary [list 0 0 $width [expr {$row + 5}]]]
+    set tables [with $clean case_inv_3 layers boundary [list [list 0 0 $width [expr {$row + 5}]]]]
     list [items $tables] [not_run $tables]
 } -result {{} {{case_inv_3: its height of 3.335 um is not a whole number of 3.330 um rows, so its wells are not judged}}}
 
@@ -255,11 +255,11 @@ test audit-wells-lef-only "a macro without a GDS is named and not judged" -body 
 # missing and garbled input
 
 test audit-wells-odd-list "an nwell list of odd length stops the check" -body {
-    items [with $clean case_inv_3 layers nwell {-190 1660 1630}]
-} -returnCodes error -result {cell case_inv_3 layer nwell: a rectangle list needs four numbers a rectangle, not 3}
+    items [with $clean case_inv_3 layers nwell {{-190 1660 1630}}]
+} -returnCodes error -result {cell case_inv_3 layer nwell: a rectangle needs four numbers, not '-190 1660 1630'}
 
 test audit-wells-not-number "an nwell coordinate that is not a number stops the check" -body {
-    items [with $clean case_inv_3 layers nwell {-190 1660 1630 3.52}]
+    items [with $clean case_inv_3 layers nwell {{-190 1660 1630 3.52}}]
 } -returnCodes error -result {cell case_inv_3 layer nwell: rectangle coordinate '3.52' is not a whole number of database units}
 
 test audit-wells-oblique "an oblique nwell stops the check" -body {

@@ -122,7 +122,7 @@ proc audit::check::grid::layer {cell data layer} {
     if {![dict exists $layers $layer]} {
         return {}
     }
-    if {[catch {audit::geom::rects [dict get $layers $layer]} rects]} {
+    if {[catch {audit::geom::shapes [dict get $layers $layer]} rects]} {
         error "cell $cell layer $layer: $rects"
     }
     return $rects

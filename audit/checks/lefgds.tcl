@@ -82,7 +82,7 @@ proc audit::check::lefgds::flag {cell entry key} {
 }
 
 proc audit::check::lefgds::shapes {what value} {
-    if {[catch {audit::geom::rects [concat {*}$value]} result]} {
+    if {[catch {audit::geom::shapes $value} result]} {
         error "lefgds: $what: $result"
     }
     return $result
@@ -102,7 +102,7 @@ proc audit::check::lefgds::outline {cell entry} {
         return [audit::geom::bbox $boundary]
     }
     if {[dict exists $entry lefoutline]} {
-        return [lindex [shapes "cell $cell LEF outline" [dict get $entry lefoutline]] 0]
+        return [lindex [shapes "cell $cell LEF outline" [list [dict get $entry lefoutline]]] 0]
     }
     return {0 0 0 0}
 }

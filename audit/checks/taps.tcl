@@ -114,7 +114,7 @@ proc audit::check::taps::shapes {cell layers layer} {
         return {}
     }
     set value [dict get $layers $layer]
-    if {[catch {audit::geom::rects [concat {*}$value]} result]} {
+    if {[catch {audit::geom::shapes $value} result]} {
         error "taps: cell $cell layer $layer: $result"
     }
     return $result

@@ -97,7 +97,7 @@ proc audit_grid_cases::cell {sites rows site_name {implants {}}} {
         }
         dict set bands $layer $nm_spans
     }
-    set layers [dict create boundary [list 0 0 $width $height]]
+    set layers [dict create boundary [list [list 0 0 $width $height]]]
     dict for {layer spans} $bands {
         set left [expr {$layer eq "nwell" ? -$overhang : 0}]
         set right [expr {$width - $left}]
@@ -114,7 +114,7 @@ proc audit_grid_cases::cell {sites rows site_name {implants {}}} {
                 }
             }
         }
-        dict set layers $layer [flat [merge $pieces]]
+        dict set layers $layer [merge $pieces]
     }
 
     # rails on every row line, VGND at the bottom of the cell and on alternate lines
@@ -126,7 +126,7 @@ proc audit_grid_cases::cell {sites rows site_name {implants {}}} {
         set base [expr {$index * $row - $line}]
         lappend rails [list 0 [expr {$base + [nm $low]}] $width [expr {$base + [nm $high]}]]
     }
-    dict set layers met1 [flat [merge $rails]]
+    dict set layers met1 [merge $rails]
 
     dict create gds 1 top 1 lef 1 layers $layers \
         macro [list site $site_name class CORE symmetry {X Y} size [list $width $height] \
@@ -152,9 +152,6 @@ proc audit_grid_cases::merge {rects} {
     return $result
 }
 
-proc audit_grid_cases::flat {rects} {
-    concat {*}$rects
-}
 
 # the clean tables: a three-site cell, the tap and a three-site cell of two rows
 proc audit_grid_cases::tables {} {
@@ -185,16 +182,11 @@ proc audit_grid_cases::with_layer {tables cell layer rects} {
     if {[llength $rects] == 0} {
         return [without $tables $cell layers $layer]
     }
-    with $tables $cell layers $layer [flat $rects]
+    with $tables $cell layers $layer $rects
 }
 
 proc audit_grid_cases::layer {tables cell layer} {
-    set flat [dict get $tables cells $cell layers $layer]
-    set result {}
-    foreach {x0 y0 x1 y1} $flat {
-        lappend result [list $x0 $y0 $x1 $y1]
-    }
-    return $result
+    return [dict get $tables cells $cell layers $layer]
 }
 
 # One side of a layer drawn as a single rectangle moves outward by delta nanometres,
@@ -216,7 +208,7 @@ proc audit_grid_cases::move_edge {tables cell layer side delta} {
 
 # the outline, SIZE and KLayout's LEF outline all at width by height
 proc audit_grid_cases::resize {tables cell width height} {
-    set tables [with $tables $cell layers boundary [list 0 0 $width $height]]
+    set tables [with $tables $cell layers boundary [list [list 0 0 $width $height]]]
     set tables [with $tables $cell macro size [list $width $height]]
     with $tables $cell lefoutline [list 0 0 $width $height]
 }
