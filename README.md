@@ -1,6 +1,6 @@
 # EDRA
 
-EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cell library, `edra`, that proves it. The library is drawn by our own Magic Tcl procedures from gencell devices (`nfet_01v8`, `pfet_01v8`) in a frame of 3.33 um rows and 0.48 um sites, and it is signed off with `signoff`. The audit, which reads any library and checks its architecture, comes in a later step.
+EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cell library, `edra`, that proves it. The library is drawn by our own Magic Tcl procedures from gencell devices (`nfet_01v8`, `pfet_01v8`) in a frame of 3.33 um rows and 0.48 um sites, and it is signed off with `signoff`. The audit reads any library's GDS and LEF and checks its architecture. Its first part (the placement grid, wells and implants, taps and LEF against GDS) gates `edra` and reports on the kit's sky130_fd_sc_hd (`doc/audit.rst`). Pin access, abutment and the electrical checks come next.
 
 ## Building
 
@@ -14,9 +14,10 @@ EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cel
 | `make odb-check` | checks the routed block's ODB for foreign cells and rows, floating supply pins and lost RTL instances |
 | `make block-tb` | runs the block's Verilator testbench on the committed cell models |
 | `make block-sta` | runs OpenSTA on the routed block with its parasitics at the three corners |
-| `make check` | everything CI runs: the build, extraction, characterisation, the block and its checks, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
+| `make audit` | audits `edra` (`make audit-edra`, findings gate) and sky130_fd_sc_hd (`make audit-hd`, reported only) into `build/audit/` |
+| `make check` | everything CI runs: the build, extraction, characterisation, the block and its checks, the audit of both libraries, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
 
-`make check` fails when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
+`make check` fails when either audit cannot run or the edra audit has a finding, when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
 
 ## Tools
 
@@ -34,7 +35,8 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, Ope
 | `char/` | the characteriser, the Liberty and Verilog writers and the datasheet tables |
 | `lef/`, `lib/`, `verilog/` | generated views, committed and checked against each build by `signoff` |
 | `benches/` | the spec benches (`celem.sp`, `reset.sp`, `mutex.sp`), the sizing sweeps, the kit comparison and the benches' own tests |
-| `reports/` | `kit_comparison.md`, our cells beside the kit's |
+| `audit/` | the audit: `edra.tcl` (the entry), `libraries/` (library descriptions), `rules/`, `klayout/` and `openroad/` (the readers), `tables.tcl`, `checks/` and `report.tcl` |
+| `reports/` | `kit_comparison.md`, our cells beside the kit's, and `audit.md`, the audit's runs on both libraries |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
 | `doc/` | `library.rst` (cells and figures), `block.rst`, `design_review.rst` and `audit.rst` |
 | `block/` | the handshake block: `rtl/`, the flow's `config.mk`, SDC and hook scripts, `tracks.tcl` (read from the frame), the ODB check, the STA script and the testbench in `tb/` |
