@@ -213,6 +213,9 @@ Limits of the first part
   by grid and not judged by wells. The report names each such cell under Not run.
 * Diffusion and taps of a placed instance are split by the master's own nwell, not by
   the block's merged wells.
+* A finding of a placed DEF is filed under the instance's master with its place in the
+  DEF's coordinates, so its marker in ``markers.lyrdb`` sits outside that cell's outline.
+  The item names the instance.
 
 Pin access
 ----------
