@@ -1,10 +1,11 @@
 """A small library in the edra frame for the audit's tests.
 
 It holds an inverter and a tap cell, each in a GDS and a cell LEF of its own as make
-cells writes them, a library description that points at them, and on request named
-variants of the two cells and a placed DEF. A variant is a clean cell with one thing
-changed by a function of VARIANTS, so that a check's limit cases differ from the clean
-cell by that one thing alone.
+cells writes them, a SPICE netlist and a Liberty file of the cells, a library description
+that points at them, and on request named variants of the two cells and a placed DEF. A
+variant is a clean cell with one thing changed by a function of VARIANTS, so that a
+check's limit cases differ from the clean cell by that one thing alone. Variants of the
+tap cell are tap cells of the description too.
 
     python3 audit_library.py FOLDER [--variant NAME BASE KIND [VALUE ...]] ...
         [--place INSTANCE MASTER X Y ORIENT] ... [--lef-only NAME] ... [--gds-only NAME] ...
@@ -194,10 +195,14 @@ def tap(frame):
 
 # variants: each function changes one thing of a copy of a clean cell
 
-def offgrid_vertex(cell, value):
-    """A met1 square whose left edge lies VALUE um right of 0.6 um. A value finer than
-    a nanometre needs a finer database unit (--dbu)."""
-    cell.draw("met1", db.DBox(0.6 + float(value), 1.0, 0.8, 1.2))
+def copy(cell, value=None):
+    """The clean cell under a name of its own."""
+
+
+def offgrid_vertex(cell, value, layer="met1"):
+    """A square on LAYER whose left edge lies VALUE um right of 0.6 um. A value finer
+    than a nanometre needs a finer database unit (--dbu)."""
+    cell.draw(layer, db.DBox(0.6 + float(value), 1.0, 0.8, 1.2))
 
 
 def offgrid_pair(cell, order):
@@ -208,9 +213,13 @@ def offgrid_pair(cell, order):
 
 
 def nwell_right(cell, value):
-    """The nwell's right edge moved by VALUE um."""
+    """The nwell's right edge moved by VALUE um, and the LEF's nwell pin with it."""
     nwell = cell.shapes["nwell"][0]
     cell.shapes["nwell"][0] = db.Box(nwell.left, nwell.bottom, nwell.right + nm(value), nwell.top)
+    for pin in cell.pins.values():
+        if "nwell" in pin["layers"]:
+            pin["layers"]["nwell"] = [db.Box(box.left, box.bottom, box.right + nm(value), box.top)
+                                      for box in pin["layers"]["nwell"]]
 
 
 def width(cell, value):
@@ -236,9 +245,19 @@ def pin_rect(cell, value):
     cell.pins["A"]["layers"]["li1"] = [box.moved(shift, 0) for box in cell.pins["A"]["layers"]["li1"]]
 
 
-def no_tap(cell, value=None):
-    """The tap cell without its p tap."""
-    cell.shapes["tap"] = [box for box in cell.shapes["tap"] if box.bottom > 1000]
+def pin_grow(cell, value):
+    """The LEF rectangle of pin A VALUE um wider on the right; the GDS stays."""
+    grow = nm(value)
+    cell.pins["A"]["layers"]["li1"] = [db.Box(box.left, box.bottom, box.right + grow, box.top)
+                                       for box in cell.pins["A"]["layers"]["li1"]]
+
+
+def no_tap(cell, kind):
+    """The tap cell without its n tap (in the nwell) or its p tap (below it)."""
+    if kind not in ("n", "p"):
+        raise ValueError(f"no_tap: a tap kind is n or p, not {kind}")
+    keep_n = kind == "p"
+    cell.shapes["tap"] = [box for box in cell.shapes["tap"] if (box.bottom > 1000) == keep_n]
 
 
 def oblique_poly(cell, value=None):
@@ -253,11 +272,13 @@ def extra_label(cell, value):
 
 
 VARIANTS = {
+    "copy": copy,
     "offgrid_vertex": offgrid_vertex,
     "offgrid_pair": offgrid_pair,
     "nwell_right": nwell_right,
     "width": width,
     "pin_rect": pin_rect,
+    "pin_grow": pin_grow,
     "no_tap": no_tap,
     "oblique_poly": oblique_poly,
     "extra_label": extra_label,
@@ -323,11 +344,44 @@ def write_def(placements, cells, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_description(folder, gds, lef, placed):
+# The audit asks only that the netlist and the Liberty file be there, so each holds the
+# cells' names and pins and little else.
+def write_spice(bases, path):
+    lines = ["* audit test library"]
+    for name, base in bases.items():
+        if base == "inverter":
+            lines += [f".subckt {name} A VGND VNB VPB VPWR Y",
+                      "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                      "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.03 l=0.15", ".ends"]
+        else:
+            lines += [f".subckt {name} VGND VPWR", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_liberty(bases, cells, path):
+    lines = ["library (audit_case) {", '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;']
+    for name, base in bases.items():
+        area = cells[name].width * cells[name].height / 1e6
+        lines.append(f"  cell ({name}) {{")
+        lines.append(f"    area : {area:.4f} ;")
+        if base == "inverter":
+            lines += ["    pin (A) { direction : input ; }",
+                      '    pin (Y) { direction : output ; function : "!A" ; }']
+        lines.append("  }")
+    lines.append("}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_description(folder, gds, lef, placed, taps):
     def tcl_list(paths):
         return " ".join("{" + str(path) + "}" for path in paths)
     implants = " ".join(f"{implant} {{{' '.join('{' + um(l) + ' ' + um(h) + '}' for l, h in bands)}}}"
                         for implant, bands in TAP_IMPLANTS.items())
+    tap_cells = "".join(f"""
+    {name} {{
+        taps {{n VPWR p VGND}}
+        implants {{{implants}}}
+    }}""" for name in taps)
     text = f"""# The audit's test library, in the frame and with the layers of the edra library.
 
 set here {{{ROOT / 'audit' / 'libraries'}}}
@@ -339,13 +393,9 @@ dict set library lef [list {tcl_list(lef)}]
 dict set library technology_lef [list \\
     [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef] \\
     {{{ROOT / 'lef' / 'edra_site.lef'}}}]
-dict set library spice {{}}
-dict set library liberty {{}}
-dict set library tap_cells {{
-    {TAP} {{
-        taps {{n VPWR p VGND}}
-        implants {{{implants}}}
-    }}
+dict set library spice [list {{{folder / 'cells.spice'}}}]
+dict set library liberty [list {{{folder / 'cells.lib'}}}]
+dict set library tap_cells {{{tap_cells}
 }}
 dict set library placed [list {tcl_list(placed)}]
 """
@@ -365,10 +415,11 @@ def main():
     options = parser.parse_args()
 
     frame = facts()
-    folder = pathlib.Path(options.folder)
+    folder = pathlib.Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     bases = {"inverter": lambda: inverter(frame), "tap": lambda: tap(frame)}
     cells = {INVERTER: inverter(frame), TAP: tap(frame)}
+    cell_bases = {INVERTER: "inverter", TAP: "tap"}
     for spec in options.variant:
         if len(spec) < 3 or spec[1] not in bases or spec[2] not in VARIANTS:
             parser.error(f"--variant {' '.join(spec)}: needs NAME, a base of {', '.join(bases)} "
@@ -378,6 +429,7 @@ def main():
         cell.name = name
         VARIANTS[kind](cell, *values)
         cells[name] = cell
+        cell_bases[name] = base
 
     gds, lef = [], []
     for name, cell in cells.items():
@@ -391,7 +443,10 @@ def main():
     if options.place:
         placed.append(folder / "placed.def")
         write_def(options.place, cells, placed[0])
-    write_description(folder, gds, lef, placed)
+    write_spice(cell_bases, folder / "cells.spice")
+    write_liberty(cell_bases, cells, folder / "cells.lib")
+    taps = [name for name, base in cell_bases.items() if base == "tap"]
+    write_description(folder, gds, lef, placed, taps)
 
 
 if __name__ == "__main__":
