@@ -449,11 +449,15 @@ test audit_tables-markers-check "a finding of a check not named fails" -body {
     lrange [markers $findings grid taps] 0 1
 } -result [list 2 "markers.py: $findings:3: check 'wells' is not one of grid taps"]
 
-# edra as make cells builds it; the routed block's DEF is left to the audit's own runs
+# edra as make cells builds it. The routed block's DEF is left to the audit's own runs,
+# so the description is edra's without it, as loading checks every file it names.
 
 test audit_tables-edra "edra's cells give tables for each cell with its macro" -body {
-    set library [audit_case::load [file join $root audit libraries edra.tcl]]
-    dict set library placed {}
+    set description [write_file [file join $scratch edra.tcl] [join [list \
+        [list set here [file join $root audit libraries]] \
+        {source [file join $here edra.tcl]} \
+        {dict set library placed {}}] \n]\n]
+    set library [audit_case::load $description]
     set edra [dict get [audit_case::tables $library [file join $scratch edra]] cells]
     set kinds {}
     dict for {name cell} $edra {

@@ -1,18 +1,19 @@
-# Test helpers that turn a library description into the audit's geometry tables, the
-# way the audit's entry runs the table scripts. Sourced by the audit's tests, or run as
+# Test helpers that turn a library description into the audit's geometry tables with
+# the entry's own loading and command line. Sourced by the audit's tests, or run as
 #     tclsh tests/cases/audit_tables.tcl DESCRIPTION FOLDER
 # to time the table scripts and the reader on a real library.
 
 namespace eval audit_case {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable python python3
-    if {[info exists ::env(PYTHON_EXE)]} {
-        set python $::env(PYTHON_EXE)
-    }
 }
 
-source [file join $audit_case::root audit geometry.tcl]
-source [file join $audit_case::root audit tables.tcl]
+# The entry runs only when it is the script tclsh was started with, so sourcing it
+# gives its procedures alone.
+source [file join $audit_case::root audit edra.tcl]
+
+namespace eval audit_case {
+    variable python [audit::python]
+}
 
 # Runs a command and returns its exit status and its output and errors together.
 proc audit_case::run {args} {
@@ -41,53 +42,15 @@ proc audit_case::library {folder args} {
     return [file join $folder library.tcl]
 }
 
-# A description sourced as the entry sources it, in an interpreter of its own with
-# here set to its folder, and its rules file in place of the rules path.
+# A description as the entry loads it, with its rules file read in place of the rules
+# path. The entry also checks the kit and that every file named is there.
 proc audit_case::load {path} {
-    set interp [interp create]
-    try {
-        $interp eval [list set here [file dirname [file normalize $path]]]
-        $interp eval {set library {}}
-        $interp eval [list source $path]
-        set library [$interp eval {set library}]
-        $interp eval {set rules {}}
-        $interp eval [list source [dict get $library rules]]
-        dict set library rules [$interp eval {set rules}]
-    } finally {
-        interp delete $interp
-    }
-    return $library
+    audit::load_description $path
 }
 
-# shapes.py's command line for a loaded library; options are added at the end
+# the entry's shapes.py command line for a loaded library; options are added at the end
 proc audit_case::shapes_command {library output args} {
-    variable root
-    variable python
-    set command [list $python [file join $root audit klayout shapes.py] --output $output \
-        --grid [dict get $library rules x.1b value]]
-    lappend command --layers
-    dict for {name spec} [dict get $library layers] {
-        lappend command $name=$spec
-    }
-    lappend command --labels
-    dict for {spec name} [dict get $library labels] {
-        lappend command $spec=$name
-    }
-    lappend command --connect
-    foreach pair [dict get $library connect] {
-        lappend command [join $pair :]
-    }
-    lappend command --gds {*}[dict get $library gds]
-    if {[llength [dict get $library lef]]} {
-        lappend command --lef {*}[dict get $library lef]
-    }
-    if {[llength [dict get $library technology_lef]]} {
-        lappend command --technology-lef {*}[dict get $library technology_lef]
-    }
-    if {[dict exists $library placed] && [llength [dict get $library placed]]} {
-        lappend command --def {*}[dict get $library placed]
-    }
-    return [concat $command $args]
+    concat [audit::shapes_command $library $output] $args
 }
 
 proc audit_case::shapes {library output args} {
