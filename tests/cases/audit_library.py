@@ -11,7 +11,9 @@ tap cell are tap cells of the description too.
         [--place INSTANCE MASTER X Y ORIENT] ... [--lef-only NAME] ... [--gds-only NAME] ...
         [--dbu UM]
 
-BASE is inverter or tap, X and Y are DEF database units (nm), VALUE a length in um.
+BASE is inverter or tap, X and Y are DEF database units (nm). VALUE is a length in um,
+except that offgrid_vertex takes a layer after its length and no_tap takes the kind of
+tap it leaves out (n or p).
 """
 
 import argparse
