@@ -23,6 +23,14 @@ proc audit::cannot_run {message} {
 
 # description
 
+# A description or rules file runs in an interpreter of its own. Its exit is hidden there,
+# because an exit in a child interpreter still ends the whole audit, with status 0.
+proc audit::sandbox {} {
+    set sandbox [interp create]
+    interp hide $sandbox exit
+    return $sandbox
+}
+
 proc audit::load_description {path} {
     variable required
     if {![file isfile $path] || ![file readable $path]} {
@@ -31,7 +39,7 @@ proc audit::load_description {path} {
     if {[file size $path] == 0} {
         error "library description $path is empty"
     }
-    set sandbox [interp create]
+    set sandbox [sandbox]
     $sandbox eval [list set here [file dirname [file normalize $path]]]
     $sandbox eval {set library {}}
     if {[catch {$sandbox eval [list source $path]} message]} {
@@ -61,7 +69,7 @@ proc audit::load_rules {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "rules file $path cannot be read"
     }
-    set sandbox [interp create]
+    set sandbox [sandbox]
     $sandbox eval {set rules {}}
     if {[catch {$sandbox eval [list source $path]} message]} {
         interp delete $sandbox

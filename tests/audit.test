@@ -403,8 +403,8 @@ test audit-description-kit "a description of the kit nokit exits 2" -body {
     audit_lines [derived nokit $clean {dict set library kit nokit}]
 } -result [list 2 [list "audit: kit nokit is not under PDK_ROOT ($::env(PDK_ROOT))"]]
 
-# The description is sourced in an interpreter of its own, but exit there still ends
-# the whole audit, with its status and without a report.
+# An exit in the description's own interpreter would still end the whole audit with its
+# status, so the audit hides exit there and the description counts as garbled.
 test audit-description-exit "a description that calls exit 0 exits 2" -body {
     set description [derived exit $clean {exit 0}]
     lassign [audit $description] status output
