@@ -2,6 +2,7 @@ set audit_root [file dirname [file normalize [info script]]]
 source [file join $audit_root geometry.tcl]
 source [file join $audit_root tables.tcl]
 source [file join $audit_root report.tcl]
+source [file join $audit_root checks inputs.tcl]
 foreach check {grid wells taps lefgds} {
     source [file join $audit_root checks $check.tcl]
 }
