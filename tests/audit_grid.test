@@ -189,7 +189,7 @@ test audit-grid-gds-only "a GDS cell without a macro is judged on its GDS and na
 } -result {{} {{case_inv_3: no LEF macro, so its site, SIZE and ORIGIN are not judged}}}
 
 test audit-grid-placed-cell "a GDS cell that others place and that has no macro is named, not judged" -body {
-    set tables [with $clean case_nfet [dict create gds 1 top 0 layers {diff {0 0 1002 500}}]]
+    set tables [with $clean case_nfet [dict create gds 1 top 0 lef 0 layers {diff {0 0 1002 500}}]]
     list [items $tables] [not_run $tables]
 } -result {{} {{GDS cells placed inside others and without a LEF macro count only through the cells that place them: case_nfet}}}
 
@@ -213,11 +213,15 @@ test audit-grid-no-lefoutline "a macro without KLayout's outline stops the check
 
 test audit-grid-no-row-height "a description without row_height stops the check" -body {
     items $clean [dict remove $library row_height]
-} -returnCodes error -result {the description has no row_height}
+} -returnCodes error -result {row_height is missing from the description}
 
 test audit-grid-row-height-text "a row_height that is not a number stops the check" -body {
     items $clean [described row_height tall]
-} -returnCodes error -result {the description's row_height must be a positive length, not 'tall'}
+} -returnCodes error -result {row_height must be a positive length, not 'tall'}
+
+test audit-grid-row-height-between "a row_height between two database units stops the check" -body {
+    items $clean [described row_height 3.3305]
+} -returnCodes error -result {row_height 3.3305 um is not a whole number of database units of 0.001 um}
 
 test audit-grid-no-sites "a description without sites stops the check" -body {
     items $clean [dict remove $library sites]
@@ -229,15 +233,19 @@ test audit-grid-site-rows "a site whose height is not its rows stops the check" 
 
 test audit-grid-no-grid-rule "rules without x.1b stop the check" -body {
     items $clean [described rules {}]
-} -returnCodes error -result {the rules have no x.1b value}
+} -returnCodes error -result {rules x.1b value is missing from the description}
 
 test audit-grid-no-dbu "tables without dbu stop the check" -body {
     items [dict remove $clean dbu]
-} -returnCodes error -result {the geometry tables have no dbu}
+} -returnCodes error -result {dbu is missing from the geometry tables}
 
 test audit-grid-flag-garbled "a gds flag that is not 0 or 1 stops the check" -body {
     items [with $clean case_inv_3 gds yes]
 } -returnCodes error -result {cell case_inv_3: 'gds' must be 0 or 1, not 'yes'}
+
+test audit-grid-no-flag "a cell without its top flag stops the check" -body {
+    items [without $clean case_inv_3 top]
+} -returnCodes error -result {cell case_inv_3 has no top flag in the geometry tables}
 
 test audit-grid-no-cells "tables without a cell to judge stop the check" -body {
     items [dict create dbu 0.001 cells {}]

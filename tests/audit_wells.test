@@ -3,7 +3,6 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root audit geometry.tcl]
-source [file join $root audit checks grid.tcl]
 source [file join $root audit checks wells.tcl]
 source [file join $root tests cases audit_grid_cases.tcl]
 namespace import audit_grid_cases::*
@@ -268,11 +267,11 @@ test audit-wells-oblique "an oblique nwell stops the check" -body {
 
 test audit-wells-no-wells "a description without wells stops the check" -body {
     items $clean [dict remove $library wells]
-} -returnCodes error -result {the description has no wells}
+} -returnCodes error -result {wells is missing from the description}
 
 test audit-wells-no-row-height "a description without row_height stops the check" -body {
     items $clean [dict remove $library row_height]
-} -returnCodes error -result {the description has no row_height}
+} -returnCodes error -result {row_height is missing from the description}
 
 test audit-wells-band-garbled "a wells band that is not two numbers stops the check" -body {
     items $clean [described wells psdm y {1.66}]
@@ -288,7 +287,7 @@ test audit-wells-overhang-text "an overhang that is not a number stops the check
 
 test audit-wells-no-tap-cells "a description without tap_cells stops the check" -body {
     items $clean [dict remove $library tap_cells]
-} -returnCodes error -result {the description has no tap_cells}
+} -returnCodes error -result {tap_cells is missing from the description}
 
 test audit-wells-tap-band-garbled "a tap band that is not two numbers stops the check" -body {
     items $clean [described tap_cells case_tap_1 implants psdm {{0.255 x}}]

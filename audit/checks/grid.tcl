@@ -3,48 +3,17 @@
 # Lengths are compared as whole database units.
 
 namespace eval audit::check {}
-namespace eval audit::check::grid {}
+
+# The path lets inputs:: name the shared readers from inside the namespace.
+namespace eval audit::check::grid {
+    namespace path ::audit::check
+}
+
+if {[info commands audit::check::inputs::judged] eq ""} {
+    source [file join [file dirname [info script]] inputs.tcl]
+}
 
 # reading the description
-
-proc audit::check::grid::length {library args} {
-    if {![dict exists $library {*}$args]} {
-        error "the description has no [join $args { }]"
-    }
-    set value [dict get $library {*}$args]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "the description's [join $args { }] must be a positive length, not '$value'"
-    }
-    return $value
-}
-
-proc audit::check::grid::dbu {tables} {
-    if {![dict exists $tables dbu]} {
-        error "the geometry tables have no dbu"
-    }
-    set dbu [dict get $tables dbu]
-    if {![string is double -strict $dbu] || $dbu <= 0} {
-        error "the geometry tables' dbu must be a positive number, not '$dbu'"
-    }
-    if {![dict exists $tables cells]} {
-        error "the geometry tables have no cells section"
-    }
-    return $dbu
-}
-
-# A length of the description in database units. One that falls between two units would
-# be rounded into a pass or a fault, so it stops the check instead.
-proc audit::check::grid::to_dbu {um dbu what} {
-    set value [audit::geom::to_dbu $um $dbu]
-    if {abs($value * $dbu - $um) > 1e-6 * max(1.0, abs($um))} {
-        error "$what $um um is not a whole number of database units of $dbu um"
-    }
-    return $value
-}
-
-proc audit::check::grid::row {library dbu} {
-    to_dbu [length $library row_height] $dbu row_height
-}
 
 # sites as name -> {width height rows} in database units
 proc audit::check::grid::sites {library dbu} {
@@ -54,14 +23,14 @@ proc audit::check::grid::sites {library dbu} {
     if {[llength [dict get $library sites]] % 2} {
         error "the description's sites are garbled: [dict get $library sites]"
     }
-    set row [row $library $dbu]
+    set row [inputs::length $library row_height $dbu]
     set result {}
     dict for {name site} [dict get $library sites] {
         if {[llength $site] % 2} {
             error "site $name of the description is garbled: $site"
         }
-        set width [to_dbu [length $site width] $dbu "site $name width"]
-        set height [to_dbu [length $site height] $dbu "site $name height"]
+        set width [inputs::length $library [list sites $name width] $dbu "site $name width"]
+        set height [inputs::length $library [list sites $name height] $dbu "site $name height"]
         if {![dict exists $site rows]} {
             error "site $name of the description has no rows"
         }
@@ -93,40 +62,7 @@ proc audit::check::grid::row_site {sites} {
     return [lindex $found 0]
 }
 
-proc audit::check::grid::grid {library dbu} {
-    if {![dict exists $library rules x.1b value]} {
-        error "the rules have no x.1b value"
-    }
-    set grid [dict get $library rules x.1b value]
-    if {![string is double -strict $grid] || $grid <= 0} {
-        error "rule x.1b must be a positive length, not '$grid'"
-    }
-    return [to_dbu $grid $dbu "the x.1b grid"]
-}
-
 # reading the tables
-
-proc audit::check::grid::flag {cell data key} {
-    if {![dict exists $data $key]} {
-        return 0
-    }
-    set value [dict get $data $key]
-    if {$value ni {0 1}} {
-        error "cell $cell: '$key' must be 0 or 1, not '$value'"
-    }
-    return $value
-}
-
-proc audit::check::grid::layer {cell data layer} {
-    set layers [part $cell $data layers]
-    if {![dict exists $layers $layer]} {
-        return {}
-    }
-    if {[catch {audit::geom::shapes [dict get $layers $layer]} rects]} {
-        error "cell $cell layer $layer: $rects"
-    }
-    return $rects
-}
 
 proc audit::check::grid::integers {cell what value count} {
     if {[llength $value] != $count} {
@@ -138,41 +74,6 @@ proc audit::check::grid::integers {cell what value count} {
         }
     }
     return $value
-}
-
-# Cells of a LEF macro or at the top of a GDS are judged. A GDS cell that others place
-# and that has no macro, like a gencell device, counts only through its parents.
-proc audit::check::grid::judged {tables} {
-    set judged {}
-    set placed {}
-    foreach cell [lsort [dict keys [dict get $tables cells]]] {
-        set data [dict get $tables cells $cell]
-        if {[llength $data] % 2} {
-            error "cell $cell of the geometry tables is garbled"
-        }
-        if {[flag $cell $data lef] || ([flag $cell $data gds] && [flag $cell $data top])} {
-            lappend judged $cell
-        } elseif {[flag $cell $data gds]} {
-            lappend placed $cell
-        }
-    }
-    if {[llength $judged] == 0} {
-        error "the geometry tables hold no LEF macro and no top GDS cell to judge"
-    }
-    return [list $judged $placed]
-}
-
-# The outline is the boundary layer as one rectangle. Returns {rect {}} or {{} WHY}.
-proc audit::check::grid::outline {cell data} {
-    if {[dict exists [part $cell $data oblique] boundary]} {
-        return [list {} oblique]
-    }
-    set rects [layer $cell $data boundary]
-    switch -- [llength $rects] {
-        0 { return [list {} none] }
-        1 { return [list [lindex $rects 0] {}] }
-        default { return [list {} "[llength $rects] rectangles"] }
-    }
 }
 
 proc audit::check::grid::equal {values others} {
@@ -235,26 +136,15 @@ proc audit::check::grid::size_findings {cell w h place site_width rows row dbu} 
         [audit::geom::to_um $want $dbu] $place $dbu]
 }
 
-proc audit::check::grid::part {cell data key} {
-    if {![dict exists $data $key]} {
-        return {}
-    }
-    set value [dict get $data $key]
-    if {[llength $value] % 2} {
-        error "cell $cell: '$key' is garbled: $value"
-    }
-    return $value
-}
-
 # the check
 
 proc audit::check::grid {library tables} {
-    set dbu [grid::dbu $tables]
-    set row [grid::row $library $dbu]
+    set dbu [inputs::dbu $tables]
+    set row [inputs::length $library row_height $dbu]
     set sites [grid::sites $library $dbu]
-    set step [grid::grid $library $dbu]
+    set step [inputs::length $library {rules x.1b value} $dbu "rule x.1b"]
     set step_um [audit::geom::to_um $step $dbu]
-    lassign [grid::judged $tables] judged placed
+    lassign [inputs::judged $tables] judged placed
 
     set findings {}
     set not_run {}
@@ -263,8 +153,8 @@ proc audit::check::grid {library tables} {
     set vertex_layers 0
     foreach cell $judged {
         set data [dict get $tables cells $cell]
-        set has_gds [grid::flag $cell $data gds]
-        set has_lef [grid::flag $cell $data lef]
+        set has_gds [inputs::flag $cell $data gds]
+        set has_lef [inputs::flag $cell $data lef]
 
         # A site the description knows sets the width and rows; any other is a finding
         # of its own, and the cell is then held to the one-row site.
@@ -276,7 +166,7 @@ proc audit::check::grid {library tables} {
                     error "cell $cell is a LEF macro without '$key' in the geometry tables"
                 }
             }
-            set macro [grid::part $cell $data macro]
+            set macro [inputs::part $cell $data macro]
             foreach key {size origin} {
                 if {![dict exists $macro $key]} {
                     error "cell $cell: macro has no $key"
@@ -299,11 +189,11 @@ proc audit::check::grid {library tables} {
         set outline {}
         if {$has_gds} {
             incr from_gds
-            lassign [grid::outline $cell $data] outline why
+            lassign [inputs::outline $cell $data] outline why
             if {$why ne ""} {
                 set everything {}
-                foreach layer [dict keys [grid::part $cell $data layers]] {
-                    lappend everything {*}[grid::layer $cell $data $layer]
+                foreach layer [dict keys [inputs::part $cell $data layers]] {
+                    lappend everything {*}[inputs::layer $cell $data $layer]
                 }
                 set place [audit::geom::bbox $everything]
                 if {$place eq ""} {
@@ -326,7 +216,7 @@ proc audit::check::grid {library tables} {
             # from its rectangles as well, so that a table that lost the count still
             # shows an off-grid edge. Oblique layers are left to the count, as their
             # strips may end between vertices.
-            set offgrid [grid::part $cell $data offgrid]
+            set offgrid [inputs::part $cell $data offgrid]
             foreach layer [lsort [dict keys $offgrid]] {
                 set entry [dict get $offgrid $layer]
                 lassign [grid::integers $cell "offgrid $layer" $entry 3] count x y
@@ -337,10 +227,10 @@ proc audit::check::grid {library tables} {
                 lappend findings [grid::finding $cell "vertex $layer" \
                     [grid::pair [list $x $y] $dbu] $step_um [list $x $y $x $y] $dbu]
             }
-            set oblique [grid::part $cell $data oblique]
-            foreach layer [lsort [dict keys [grid::part $cell $data layers]]] {
+            set oblique [inputs::part $cell $data oblique]
+            foreach layer [lsort [dict keys [inputs::part $cell $data layers]]] {
                 incr vertex_layers
-                set rects [grid::layer $cell $data $layer]
+                set rects [inputs::layer $cell $data $layer]
                 if {[dict exists $offgrid $layer] || [dict exists $oblique $layer]} {
                     continue
                 }

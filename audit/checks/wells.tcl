@@ -3,13 +3,15 @@
 # layer's overhang. Tap cells are held to their own implant bands.
 
 namespace eval audit::check {}
+
+# The path lets inputs:: name the shared readers from inside the namespace.
 namespace eval audit::check::wells {
+    namespace path ::audit::check
     variable sides {left right bottom top}
 }
 
-# The outline and table readers are the grid check's.
-if {[info commands audit::check::grid::outline] eq ""} {
-    source [file join [file dirname [info script]] grid.tcl]
+if {[info commands audit::check::inputs::judged] eq ""} {
+    source [file join [file dirname [info script]] inputs.tcl]
 }
 
 # reading the description
@@ -24,8 +26,8 @@ proc audit::check::wells::band {what value dbu} {
             error "$what must be a low and a high y, not '$value'"
         }
     }
-    set low [audit::check::grid::to_dbu $low $dbu "$what low"]
-    set high [audit::check::grid::to_dbu $high $dbu "$what high"]
+    set low [inputs::to_dbu $low $dbu "$what low"]
+    set high [inputs::to_dbu $high $dbu "$what high"]
     if {$low >= $high} {
         error "$what is empty: '$value'"
     }
@@ -34,10 +36,7 @@ proc audit::check::wells::band {what value dbu} {
 
 # layer -> {bands {{low high} ...} overhang OV} in database units
 proc audit::check::wells::frame {library dbu} {
-    if {![dict exists $library wells]} {
-        error "the description has no wells"
-    }
-    set wells [dict get $library wells]
+    set wells [inputs::need $library wells "the description"]
     if {[llength $wells] % 2 || [dict size $wells] == 0} {
         error "the description's wells are garbled or empty: '$wells'"
     }
@@ -50,7 +49,7 @@ proc audit::check::wells::frame {library dbu} {
         if {![string is double -strict $overhang] || $overhang < 0} {
             error "wells $layer overhang must be a length of 0 or more, not '$overhang'"
         }
-        set overhang [audit::check::grid::to_dbu $overhang $dbu "wells $layer overhang"]
+        set overhang [inputs::to_dbu $overhang $dbu "wells $layer overhang"]
         set bands [list [band "wells $layer y" [dict get $well y] $dbu]]
         dict set result $layer [list bands $bands overhang $overhang]
     }
@@ -59,10 +58,7 @@ proc audit::check::wells::frame {library dbu} {
 
 # tap cell -> layer -> {{low high} ...} in database units
 proc audit::check::wells::tap_bands {library dbu} {
-    if {![dict exists $library tap_cells]} {
-        error "the description has no tap_cells"
-    }
-    set taps [dict get $library tap_cells]
+    set taps [inputs::need $library tap_cells "the description"]
     if {[llength $taps] % 2} {
         error "the description's tap_cells are garbled"
     }
@@ -418,11 +414,11 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
 # the check
 
 proc audit::check::wells {library tables} {
-    set dbu [grid::dbu $tables]
-    set row [grid::row $library $dbu]
+    set dbu [inputs::dbu $tables]
+    set row [inputs::length $library row_height $dbu]
     set frame [wells::frame $library $dbu]
     set taps [wells::tap_bands $library $dbu]
-    lassign [grid::judged $tables] judged
+    lassign [inputs::judged $tables] judged
 
     set findings {}
     set not_run {}
@@ -431,11 +427,11 @@ proc audit::check::wells {library tables} {
     set pairs 0
     foreach cell $judged {
         set data [dict get $tables cells $cell]
-        if {![grid::flag $cell $data gds]} {
+        if {![inputs::flag $cell $data gds]} {
             lappend not_run "$cell: no GDS, so its wells are not judged"
             continue
         }
-        lassign [grid::outline $cell $data] outline why
+        lassign [inputs::outline $cell $data] outline why
         if {$why ne ""} {
             lappend not_run "$cell: its GDS outline is not one rectangle ($why), so its wells\
                 are not judged"
@@ -464,7 +460,7 @@ proc audit::check::wells {library tables} {
             }
         }
 
-        set oblique [grid::part $cell $data oblique]
+        set oblique [inputs::part $cell $data oblique]
         dict for {layer well} $layers {
             incr pairs
             if {[dict exists $oblique $layer]} {
@@ -473,7 +469,7 @@ proc audit::check::wells {library tables} {
             }
             set expected [wells::region [dict get $well bands] $rows $row $outline \
                 [dict get $well overhang]]
-            set actual [grid::layer $cell $data $layer]
+            set actual [inputs::layer $cell $data $layer]
             if {[llength $actual] == 0} {
                 lappend findings [wells::finding $cell "$layer missing" none present \
                     [audit::geom::bbox $expected] $dbu]
