@@ -160,3 +160,12 @@ proc audit::geom::rect_um {rect dbu} {
     }
     return $result
 }
+
+# An area is exact in square database units, so it gets twice the database unit's decimals.
+proc audit::geom::area_um2 {area dbu} {
+    set decimals 0
+    while {$decimals < 9 && abs($dbu * 10 ** $decimals - round($dbu * 10 ** $decimals)) > 1e-9} {
+        incr decimals
+    }
+    format %.[expr {2 * $decimals}]f [expr {$area * $dbu * $dbu}]
+}

@@ -144,7 +144,9 @@ Checks
 
 Each check is a Tcl procedure over the tables that returns its findings, what it ran and
 what it did not run. A check that cannot judge something it should stops the run with
-exit 2 rather than passing it.
+exit 2 rather than passing it. The four read the description and the tables through one
+set of readers in ``audit/checks/inputs.tcl``, so they judge the same cells (every LEF
+macro and every top GDS cell) and stop on the same faults.
 
 .. list-table::
    :header-rows: 1

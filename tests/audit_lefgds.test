@@ -135,7 +135,7 @@ test audit-lefgds-no-flag "a cell without its lef flag cannot run" -body {
     set tables $clean
     dict unset tables cells case_tap_1 lef
     lefgds $tables
-} -returnCodes error -result {lefgds: cell case_tap_1 has no lef flag of 0 or 1 in the geometry tables}
+} -returnCodes error -result {lefgds: cell case_tap_1 has no lef flag in the geometry tables}
 
 test audit-lefgds-no-dbu "tables without a database unit cannot run" -body {
     lefgds [dict remove $clean dbu]

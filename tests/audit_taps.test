@@ -290,7 +290,19 @@ test audit-taps-limit-text "a limit that is not a number cannot run" -body {
     set library [audit_tap_cases::library]
     dict set library rules LU.3 value fifteen
     taps $clean $library
-} -returnCodes error -result {taps: rule LU.3 value 'fifteen' is not a positive length}
+} -returnCodes error -result {taps: rule LU.3 must be a positive length, not 'fifteen'}
+
+test audit-taps-limit-between "a limit between two database units cannot run" -body {
+    set library [audit_tap_cases::library]
+    dict set library rules LU.2 value 15.0005
+    taps $clean $library
+} -returnCodes error -result {taps: rule LU.2 15.0005 um is not a whole number of database units of 0.001 um}
+
+test audit-taps-no-flag "a cell without its top flag cannot run" -body {
+    set tables $clean
+    dict unset tables cells case_logic_1 top
+    taps $tables
+} -returnCodes error -result {taps: cell case_logic_1 has no top flag in the geometry tables}
 
 test audit-taps-def-missing "a placed DEF of the description missing from the tables cannot run" -body {
     set library [audit_tap_cases::library]

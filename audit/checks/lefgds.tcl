@@ -3,14 +3,27 @@
 # without reaching past it.
 
 namespace eval audit::check {}
-namespace eval audit::check::lefgds {}
+
+# The path lets inputs:: name the shared readers from inside the namespace.
+namespace eval audit::check::lefgds {
+    namespace path ::audit::check
+}
+
+if {[info commands audit::check::inputs::judged] eq ""} {
+    source [file join [file dirname [info script]] inputs.tcl]
+}
 
 proc audit::check::lefgds {library tables} {
-    namespace eval lefgds {variable findings {} ran {} not_run {}}
-    set dbu [lefgds::dbu $tables]
-    set cells [lefgds::need $tables cells "the geometry tables"]
-    set lef_layers [lefgds::need $library lef_layers "the description"]
-    set metals [lefgds::need $library metals "the description"]
+    inputs::naming lefgds {lefgds::judge $library $tables}
+}
+
+proc audit::check::lefgds::judge {library tables} {
+    variable findings {}
+    variable ran {}
+    variable not_run {}
+    set dbu [inputs::dbu $tables]
+    set lef_layers [inputs::need $library lef_layers "the description"]
+    set metals [inputs::need $library metals "the description"]
 
     # the LEF name of each metal
     set names {}
@@ -22,89 +35,41 @@ proc audit::check::lefgds {library tables} {
             }
         }
         if {[llength $found] != 1} {
-            error "lefgds: metal $metal has [llength $found] LEF layers in lef_layers of the description, not one"
+            error "metal $metal has [llength $found] LEF layers in lef_layers of the description, not one"
         }
         dict set names $metal [lindex $found 0]
     }
 
+    # A judged cell without a LEF macro is a top GDS cell.
     set compared 0
     set unjudged {}
-    foreach cell [lsort [dict keys $cells]] {
-        set entry [dict get $cells $cell]
-        set gds [lefgds::flag $cell $entry gds]
-        set lef [lefgds::flag $cell $entry lef]
-        if {$gds && !$lef && [lefgds::flag $cell $entry top]} {
-            lefgds::finding $cell "no LEF macro" none macro [lefgds::outline $cell $entry] $dbu
+    lassign [inputs::judged $tables] judged
+    foreach cell $judged {
+        set entry [dict get $tables cells $cell]
+        set gds [inputs::flag $cell $entry gds]
+        set lef [inputs::flag $cell $entry lef]
+        if {$gds && !$lef} {
+            finding $cell "no LEF macro" none macro [inputs::place $cell $entry] $dbu
         }
         if {$lef && !$gds} {
-            lefgds::finding $cell "no GDS cell" none cell [lefgds::outline $cell $entry] $dbu
+            finding $cell "no GDS cell" none cell [inputs::place $cell $entry] $dbu
         }
         if {!$gds || !$lef} {
             continue
         }
         incr compared
-        foreach layer [lefgds::cell $cell $entry $lef_layers $names $dbu] {
+        foreach layer [cell $cell $entry $lef_layers $names $dbu] {
             dict lappend unjudged $layer $cell
         }
     }
 
-    lappend lefgds::ran "LEF against GDS: $compared cells with both a macro and a GDS cell compared on\
+    lappend ran "LEF against GDS: $compared cells with both a macro and a GDS cell compared on\
         their pins and on [llength $metals] metals ([join $metals {, }])"
     dict for {layer list} $unjudged {
-        lappend lefgds::not_run "obstructions on LEF layer $layer: no metal of the description stands\
+        lappend not_run "obstructions on LEF layer $layer: no metal of the description stands\
             for it, so they are not judged ([llength $list] cells)"
     }
-    return [dict create findings $lefgds::findings ran $lefgds::ran not_run $lefgds::not_run]
-}
-
-# reading the inputs
-
-proc audit::check::lefgds::need {dictionary keys what} {
-    if {![dict exists $dictionary {*}$keys]} {
-        error "lefgds: [join $keys { }] is missing from $what"
-    }
-    return [dict get $dictionary {*}$keys]
-}
-
-proc audit::check::lefgds::dbu {tables} {
-    set dbu [need $tables dbu "the geometry tables"]
-    if {![string is double -strict $dbu] || $dbu <= 0} {
-        error "lefgds: database unit '$dbu' is not a positive number"
-    }
-    return $dbu
-}
-
-proc audit::check::lefgds::flag {cell entry key} {
-    if {![dict exists $entry $key] || [dict get $entry $key] ni {0 1}} {
-        error "lefgds: cell $cell has no $key flag of 0 or 1 in the geometry tables"
-    }
-    return [dict get $entry $key]
-}
-
-proc audit::check::lefgds::shapes {what value} {
-    if {[catch {audit::geom::shapes $value} result]} {
-        error "lefgds: $what: $result"
-    }
-    return $result
-}
-
-proc audit::check::lefgds::part {entry keys} {
-    if {![dict exists $entry {*}$keys]} {
-        return {}
-    }
-    dict get $entry {*}$keys
-}
-
-# the GDS boundary, else the LEF outline, else nothing to place by
-proc audit::check::lefgds::outline {cell entry} {
-    set boundary [shapes "cell $cell layer boundary" [part $entry {layers boundary}]]
-    if {[llength $boundary]} {
-        return [audit::geom::bbox $boundary]
-    }
-    if {[dict exists $entry lefoutline]} {
-        return [lindex [shapes "cell $cell LEF outline" [list [dict get $entry lefoutline]]] 0]
-    }
-    return {0 0 0 0}
+    return [dict create findings $findings ran $ran not_run $not_run]
 }
 
 proc audit::check::lefgds::finding {cell item measured limit place dbu} {
@@ -113,18 +78,9 @@ proc audit::check::lefgds::finding {cell item measured limit place dbu} {
         limit $limit place [audit::geom::rect_um $place $dbu]]
 }
 
-# An area is exact in square database units, so it gets twice the database unit's decimals.
-proc audit::check::lefgds::area_um2 {area dbu} {
-    set decimals 0
-    while {$decimals < 9 && abs($dbu * 10 ** $decimals - round($dbu * 10 ** $decimals)) > 1e-9} {
-        incr decimals
-    }
-    format %.[expr {2 * $decimals}]f [expr {$area * $dbu * $dbu}]
-}
-
 proc audit::check::lefgds::difference {cell item shapes dbu} {
     if {[llength $shapes]} {
-        finding $cell $item [area_um2 [audit::geom::area $shapes] $dbu] 0 [audit::geom::bbox $shapes] $dbu
+        finding $cell $item [audit::geom::area_um2 [audit::geom::area $shapes] $dbu] 0 [audit::geom::bbox $shapes] $dbu
     }
 }
 
@@ -149,25 +105,23 @@ proc audit::check::lefgds::minus {shapes others} {
 # one cell with both views
 
 proc audit::check::lefgds::cell {cell entry lef_layers names dbu} {
-    if {![dict exists $entry layers]} {
-        error "lefgds: GDS cell $cell has no layers in the geometry tables"
-    }
+    inputs::layers $cell $entry
 
     # pins against their nets
     set pinned {}
     set shorted {}
-    dict for {pin value} [part $entry pins] {
+    dict for {pin value} [inputs::part $cell $entry pins] {
         if {![dict exists $value layers]} {
-            error "lefgds: cell $cell pin $pin has no layers in the geometry tables"
+            error "cell $cell pin $pin has no layers in the geometry tables"
         }
         dict for {lef flat} [dict get $value layers] {
             if {![dict exists $lef_layers $lef]} {
-                error "lefgds: cell $cell pin $pin is on LEF layer $lef, which lef_layers of the description does not name"
+                error "cell $cell pin $pin is on LEF layer $lef, which lef_layers of the description does not name"
             }
             set gds [dict get $lef_layers $lef]
-            set pin_shapes [shapes "cell $cell pin $pin layer $lef" $flat]
+            set pin_shapes [inputs::shapes "cell $cell pin $pin layer $lef" $flat]
             dict lappend pinned $lef {*}$pin_shapes
-            set net [shapes "cell $cell net $pin layer $gds" [part $entry [list nets $pin $gds]]]
+            set net [inputs::net_layer $cell $entry $pin $gds]
             if {[llength $net] == 0} {
                 finding $cell "pin $pin $lef no net" none net [audit::geom::bbox $pin_shapes] $dbu
                 continue
@@ -182,19 +136,30 @@ proc audit::check::lefgds::cell {cell entry lef_layers names dbu} {
     }
 
     # metal against pins and obstructions
+    set obs [inputs::part $cell $entry obs]
     set judged {}
     dict for {metal lef} $names {
-        set metal_shapes [shapes "cell $cell layer $metal" [part $entry [list layers $metal]]]
-        set obstructions [shapes "cell $cell obstruction layer $lef" [part $entry [list obs $lef]]]
-        set covered [concat [part $pinned $lef] $obstructions]
-        set outside [minus [minus $metal_shapes [part $shorted $metal]] $covered]
+        set metal_shapes [inputs::layer $cell $entry $metal]
+        set obstructions {}
+        if {[dict exists $obs $lef]} {
+            set obstructions [inputs::shapes "cell $cell obstruction layer $lef" [dict get $obs $lef]]
+        }
+        set pins {}
+        if {[dict exists $pinned $lef]} {
+            set pins [dict get $pinned $lef]
+        }
+        set short {}
+        if {[dict exists $shorted $metal]} {
+            set short [dict get $shorted $metal]
+        }
+        set outside [minus [minus $metal_shapes $short] [concat $pins $obstructions]]
         difference $cell "$metal outside pins and obstructions" $outside $dbu
         difference $cell "$lef obstruction beyond metal" [minus $obstructions $metal_shapes] $dbu
         lappend judged $lef
     }
 
     set unjudged {}
-    foreach lef [dict keys [part $entry obs]] {
+    foreach lef [dict keys $obs] {
         if {$lef ni $judged} {
             lappend unjudged $lef
         }

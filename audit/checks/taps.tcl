@@ -3,49 +3,64 @@
 # tap of its own well than the latch-up limit.
 
 namespace eval audit::check {}
-namespace eval audit::check::taps {}
+
+# The path lets inputs:: name the shared readers from inside the namespace.
+namespace eval audit::check::taps {
+    namespace path ::audit::check
+}
+
+if {[info commands audit::check::inputs::judged] eq ""} {
+    source [file join [file dirname [info script]] inputs.tcl]
+}
 
 proc audit::check::taps {library tables} {
-    namespace eval taps {variable findings {} ran {} not_run {}}
-    set dbu [taps::dbu $tables]
-    set cells [taps::need $tables cells "the geometry tables"]
-    set tap_cells [taps::need $library tap_cells "the description"]
-    set supplies [taps::need $library supplies "the description"]
+    inputs::naming taps {taps::judge $library $tables}
+}
+
+proc audit::check::taps::judge {library tables} {
+    variable findings {}
+    variable ran {}
+    variable not_run {}
+    set dbu [inputs::dbu $tables]
+    set cells [inputs::need $tables cells "the geometry tables"]
+    set tap_cells [inputs::need $library tap_cells "the description"]
+    set supplies [inputs::need $library supplies "the description"]
     foreach name {tap diff nwell licon} {
-        taps::need $library [list layers $name] "the description"
+        inputs::need $library [list layers $name] "the description"
     }
 
     # tap cells
     foreach cell [lsort [dict keys $tap_cells]] {
         if {![dict exists $cells $cell]} {
-            error "taps: tap cell $cell of the description is not in the geometry tables"
+            error "tap cell $cell of the description is not in the geometry tables"
         }
-        taps::tap_cell $cell [dict get $cells $cell] [dict get $tap_cells $cell] $supplies $dbu
+        tap_cell $cell [dict get $cells $cell] [dict get $tap_cells $cell] $supplies $dbu
     }
-    lappend taps::ran "tap cells: [dict size $tap_cells] judged ([join [lsort [dict keys $tap_cells]] {, }]),\
+    lappend ran "tap cells: [dict size $tap_cells] judged ([join [lsort [dict keys $tap_cells]] {, }]),\
         each for the taps the description states, each contacted and on its net"
 
     # tapless cells
     set searched 0
     set lef_only 0
-    foreach cell [lsort [dict keys $cells]] {
+    lassign [inputs::judged $tables] judged
+    foreach cell $judged {
         if {[dict exists $tap_cells $cell]} {
             continue
         }
         set entry [dict get $cells $cell]
-        if {![taps::flag $cell $entry gds]} {
+        if {![inputs::flag $cell $entry gds]} {
             incr lef_only
             continue
         }
-        if {![taps::flag $cell $entry top]} {
+        if {![inputs::flag $cell $entry top]} {
             continue
         }
         incr searched
-        taps::tapless $cell $entry $dbu
+        tapless $cell $entry $dbu
     }
-    lappend taps::ran "tapless cells: $searched top cells searched for tap shapes"
+    lappend ran "tapless cells: $searched top cells searched for tap shapes"
     if {$lef_only} {
-        lappend taps::not_run "tapless cells: $lef_only cells with no GDS cell not searched for tap shapes"
+        lappend not_run "tapless cells: $lef_only cells with no GDS cell not searched for tap shapes"
     }
 
     # placed DEFs
@@ -54,103 +69,28 @@ proc audit::check::taps {library tables} {
         set named [dict get $library placed]
     }
     if {[llength $named] == 0} {
-        lappend taps::not_run "placed DEF: none named in the description"
+        lappend not_run "placed DEF: none named in the description"
     } else {
         set limits {}
         foreach rule {LU.2 LU.3} {
-            set value [taps::need $library [list rules $rule value] "the description's rules"]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "taps: rule $rule value '$value' is not a positive length"
-            }
-            dict set limits $rule [audit::geom::to_dbu $value $dbu]
+            dict set limits $rule [inputs::length $library [list rules $rule value] $dbu "rule $rule"]
         }
-        set placed [taps::need $tables placed "the geometry tables"]
-        lappend taps::ran "placed DEFs: [llength $named] judged for the latch-up distance"
+        set placed [inputs::need $tables placed "the geometry tables"]
+        lappend ran "placed DEFs: [llength $named] judged for the latch-up distance"
         foreach path $named {
-            taps::placed $path [taps::def_entry $placed $path] $cells $limits $dbu
+            placed $path [def_entry $placed $path] $cells $limits $dbu
         }
-        lappend taps::not_run "placed DEF: a tap's growth is not stopped at the edge of its well as\
+        lappend not_run "placed DEF: a tap's growth is not stopped at the edge of its well as\
             in the kit's Magic deck, so a tap may count for a device across a gap in the well"
     }
 
-    return [dict create findings $taps::findings ran $taps::ran not_run $taps::not_run]
-}
-
-# reading the inputs
-
-proc audit::check::taps::need {dictionary keys what} {
-    if {![dict exists $dictionary {*}$keys]} {
-        error "taps: [join $keys { }] is missing from $what"
-    }
-    return [dict get $dictionary {*}$keys]
-}
-
-proc audit::check::taps::dbu {tables} {
-    set dbu [need $tables dbu "the geometry tables"]
-    if {![string is double -strict $dbu] || $dbu <= 0} {
-        error "taps: database unit '$dbu' is not a positive number"
-    }
-    return $dbu
-}
-
-proc audit::check::taps::flag {cell entry key} {
-    if {![dict exists $entry $key] || [dict get $entry $key] ni {0 1}} {
-        error "taps: cell $cell has no $key flag of 0 or 1 in the geometry tables"
-    }
-    return [dict get $entry $key]
-}
-
-# Every GDS cell has at least its boundary, so a GDS cell with no layers at all is a
-# table that lost them, not an empty cell.
-proc audit::check::taps::layers {cell entry} {
-    if {![dict exists $entry layers]} {
-        error "taps: GDS cell $cell has no layers in the geometry tables"
-    }
-    return [dict get $entry layers]
-}
-
-proc audit::check::taps::shapes {cell layers layer} {
-    if {![dict exists $layers $layer]} {
-        return {}
-    }
-    set value [dict get $layers $layer]
-    if {[catch {audit::geom::shapes $value} result]} {
-        error "taps: cell $cell layer $layer: $result"
-    }
-    return $result
-}
-
-proc audit::check::taps::net_shapes {cell entry net layer} {
-    if {![dict exists $entry nets $net $layer]} {
-        return {}
-    }
-    shapes $cell [dict get $entry nets $net] $layer
-}
-
-proc audit::check::taps::outline {cell entry} {
-    set boundary [shapes $cell [layers $cell $entry] boundary]
-    if {[llength $boundary]} {
-        return [audit::geom::bbox $boundary]
-    }
-    set all {}
-    dict for {layer value} [layers $cell $entry] {
-        lappend all {*}[shapes $cell [layers $cell $entry] $layer]
-    }
-    return [audit::geom::bbox $all]
+    return [dict create findings $findings ran $ran not_run $not_run]
 }
 
 proc audit::check::taps::finding {cell item measured limit place dbu} {
     variable findings
     lappend findings [dict create cell $cell check taps item $item measured $measured \
         limit $limit place [audit::geom::rect_um $place $dbu]]
-}
-
-proc audit::check::taps::area_um2 {area dbu} {
-    set decimals 0
-    while {$decimals < 9 && abs($dbu * 10 ** $decimals - round($dbu * 10 ** $decimals)) > 1e-9} {
-        incr decimals
-    }
-    format %.[expr {2 * $decimals}]f [expr {$area * $dbu * $dbu}]
 }
 
 # Rectangles that overlap or share a stretch of edge form one shape; rectangles that
@@ -194,22 +134,22 @@ proc audit::check::taps::root {array_name i} {
 # tap cells
 
 proc audit::check::taps::tap_cell {cell entry stated supplies dbu} {
-    if {![flag $cell $entry gds]} {
-        error "taps: tap cell $cell has no GDS cell in the geometry tables"
+    if {![inputs::flag $cell $entry gds]} {
+        error "tap cell $cell has no GDS cell in the geometry tables"
     }
-    set layers [layers $cell $entry]
-    set tap [shapes $cell $layers tap]
-    set nwell [shapes $cell $layers nwell]
-    set licon [shapes $cell $layers licon]
+    inputs::layers $cell $entry
+    set tap [inputs::layer $cell $entry tap]
+    set nwell [inputs::layer $cell $entry nwell]
+    set licon [inputs::layer $cell $entry licon]
     set kinds [dict create n [audit::geom::and $tap $nwell] p [audit::geom::not $tap $nwell]]
 
-    set taps [need $stated taps "tap cell $cell of the description"]
+    set taps [inputs::need $stated taps "tap cell $cell of the description"]
     if {[dict size $taps] == 0} {
-        error "taps: tap cell $cell of the description states no tap"
+        error "tap cell $cell of the description states no tap"
     }
     foreach kind [dict keys $taps] {
         if {$kind ni {n p}} {
-            error "taps: tap cell $cell of the description states a tap '$kind', not n or p"
+            error "tap cell $cell of the description states a tap '$kind', not n or p"
         }
     }
     foreach kind {n p} {
@@ -220,11 +160,11 @@ proc audit::check::taps::tap_cell {cell entry stated supplies dbu} {
         }
         set net [dict get $taps $kind]
         if {$net ni [dict values $supplies]} {
-            error "taps: tap cell $cell states its $kind tap on $net, which is not a supply of the description"
+            error "tap cell $cell states its $kind tap on $net, which is not a supply of the description"
         }
         set groups [groups [dict get $kinds $kind]]
         if {[llength $groups] == 0} {
-            finding $cell "$kind tap" 0 1 [outline $cell $entry] $dbu
+            finding $cell "$kind tap" 0 1 [inputs::place $cell $entry] $dbu
             continue
         }
         foreach group $groups {
@@ -232,13 +172,13 @@ proc audit::check::taps::tap_cell {cell entry stated supplies dbu} {
             if {[llength [audit::geom::and $group $licon]] == 0} {
                 finding $cell "$kind tap not contacted" none licon $place $dbu
             }
-            if {[llength [audit::geom::and $group [net_shapes $cell $entry $net tap]]]} {
+            if {[llength [audit::geom::and $group [inputs::net_layer $cell $entry $net tap]]]} {
                 continue
             }
             set on {}
             if {[dict exists $entry nets]} {
                 foreach other [lsort [dict keys [dict get $entry nets]]] {
-                    if {[llength [audit::geom::and $group [net_shapes $cell $entry $other tap]]]} {
+                    if {[llength [audit::geom::and $group [inputs::net_layer $cell $entry $other tap]]]} {
                         lappend on $other
                     }
                 }
@@ -254,9 +194,10 @@ proc audit::check::taps::tap_cell {cell entry stated supplies dbu} {
 # tapless cells
 
 proc audit::check::taps::tapless {cell entry dbu} {
-    set tap [shapes $cell [layers $cell $entry] tap]
+    inputs::layers $cell $entry
+    set tap [inputs::layer $cell $entry tap]
     foreach group [groups $tap] {
-        finding $cell "tap in tapless cell" [area_um2 [audit::geom::area $group] $dbu] 0 \
+        finding $cell "tap in tapless cell" [audit::geom::area_um2 [audit::geom::area $group] $dbu] 0 \
             [audit::geom::bbox $group] $dbu
     }
 }
@@ -272,7 +213,7 @@ proc audit::check::taps::def_entry {placed path} {
             return [dict get $placed $key]
         }
     }
-    error "taps: placed DEF $path of the description is not in the geometry tables"
+    error "placed DEF $path of the description is not in the geometry tables"
 }
 
 # DEF orientation of a point about the origin, as OpenROAD's DEF reader applies it
@@ -286,7 +227,7 @@ proc audit::check::taps::turn {orient x y} {
         E {list $y [expr {-$x}]}
         FW {list $y $x}
         FE {list [expr {-$y}] [expr {-$x}]}
-        default {error "taps: orientation '$orient' is not one of DEF's N S FN FS E W FE FW"}
+        default {error "orientation '$orient' is not one of DEF's N S FN FS E W FE FW"}
     }
 }
 
@@ -322,17 +263,17 @@ proc audit::check::taps::shift {rects dx dy} {
 # A master's devices and taps split by its own nwell: p diffusion and n taps inside,
 # n diffusion and p taps outside.
 proc audit::check::taps::master {cell entry} {
-    if {![flag $cell $entry gds]} {
-        error "taps: placed master $cell has no GDS cell in the geometry tables"
+    if {![inputs::flag $cell $entry gds]} {
+        error "placed master $cell has no GDS cell in the geometry tables"
     }
     if {![dict exists $entry lefoutline]} {
-        error "taps: placed master $cell has no LEF outline in the geometry tables"
+        error "placed master $cell has no LEF outline in the geometry tables"
     }
     set outline [lindex [audit::geom::rects [dict get $entry lefoutline]] 0]
-    set layers [layers $cell $entry]
-    set diff [shapes $cell $layers diff]
-    set tap [shapes $cell $layers tap]
-    set nwell [shapes $cell $layers nwell]
+    inputs::layers $cell $entry
+    set diff [inputs::layer $cell $entry diff]
+    set tap [inputs::layer $cell $entry tap]
+    set nwell [inputs::layer $cell $entry nwell]
     dict create outline $outline \
         ndiff [audit::geom::not $diff $nwell] pdiff [audit::geom::and $diff $nwell] \
         ntap [audit::geom::and $tap $nwell] ptap [audit::geom::not $tap $nwell]
@@ -462,7 +403,7 @@ proc audit::check::taps::nearby {device grid} {
 
 proc audit::check::taps::placed {path entry cells limits dbu} {
     if {![dict exists $entry instances]} {
-        error "taps: placed DEF $path has no instances in the geometry tables"
+        error "placed DEF $path has no instances in the geometry tables"
     }
 
     # devices and taps in DEF coordinates
@@ -473,14 +414,14 @@ proc audit::check::taps::placed {path entry cells limits dbu} {
     set count 0
     foreach instance [dict get $entry instances] {
         if {[llength $instance] != 5} {
-            error "taps: placed DEF $path: instance '$instance' is not NAME MASTER X Y ORIENT"
+            error "placed DEF $path: instance '$instance' is not NAME MASTER X Y ORIENT"
         }
         lassign $instance name cell x y orient
         if {![string is entier -strict $x] || ![string is entier -strict $y]} {
-            error "taps: placed DEF $path: instance $name is placed at '$x $y', not in database units"
+            error "placed DEF $path: instance $name is placed at '$x $y', not in database units"
         }
         if {![dict exists $cells $cell]} {
-            error "taps: placed DEF $path: instance $name has master $cell, which is not in the geometry tables"
+            error "placed DEF $path: instance $name has master $cell, which is not in the geometry tables"
         }
         if {![dict exists $masters $cell]} {
             dict set masters $cell [master $cell [dict get $cells $cell]]
