@@ -15,8 +15,9 @@ namespace eval audit::tables {
         lefoutline 6
         pin 5
         obs 4
-        instance 7
+        design 3
         die 6
+        instance 7
         macro 14
         lefpin 5
         end 2
@@ -211,6 +212,14 @@ proc audit::tables::record {kind line stateName} {
             once state $def instance $name
             dict set state placed $def instances $name [list $name $master $x $y $orient]
         }
+        design {
+            lassign $line - def name
+            if {$name eq ""} {
+                error "placed DEF $def has an empty design name"
+            }
+            once state $def design
+            dict set state placed $def design $name
+        }
         die {
             lassign $line - def x0 y0 x1 y1
             once state $def die
@@ -318,14 +327,17 @@ proc audit::tables::finish {state} {
 
     set placed {}
     dict for {def facts} [dict get $state placed] {
-        if {![dict exists $facts die]} {
-            error "placed DEF $def has instances but no die record"
+        foreach key {design die} {
+            if {![dict exists $facts $key]} {
+                error "placed DEF $def has no $key record"
+            }
         }
         set instances {}
         if {[dict exists $facts instances]} {
             set instances [dict values [dict get $facts instances]]
         }
-        dict set placed $def [list instances $instances die [dict get $facts die]]
+        dict set placed $def [list design [dict get $facts design] instances $instances \
+            die [dict get $facts die]]
     }
     return [dict create dbu $dbu cells $cells placed $placed]
 }

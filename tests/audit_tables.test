@@ -127,6 +127,13 @@ test audit_tables-die "the DEF gives its die area" -body {
     dict get $tables placed $def die
 } -result {0 0 16800 9990}
 
+# The reader has checked the end record's count, which takes the design record in.
+test audit_tables-design "the DEF gives its design's name in one record" -body {
+    set lines [split [read_file [file join $scratch clean tables shapes.tables]] \n]
+    set records [lsearch -all -inline -glob $lines "design *"]
+    list [dict get $tables placed $def design] [llength $records] [lindex $records 0 1]
+} -result [list audit_block 1 $def]
+
 test audit_tables-merged "the merged GDS holds each cell of the library's GDS files" -body {
     set handle [open $merged rb]
     set bytes [read $handle]
@@ -396,6 +403,30 @@ test audit_tables-read-cell "records of a cell without its cell record fail" -bo
 test audit_tables-read-missing "a missing table file fails" -body {
     list [catch {audit::tables::read [file join $scratch reader none.tables]} message] $message
 } -result [list 1 "[file join $scratch reader none.tables]: table file not found"]
+
+set placed_table {tables 1 dbu 0.001
+cell x gds 1 top 1 lef 1
+design d.def block
+die d.def 0 0 100 100
+instance d.def u1 x 0 0 N
+end 5
+}
+
+test audit_tables-read-placed "a placed DEF comes with its design, instances and die" -body {
+    dict get [audit::tables::read [write_file [file join $scratch reader placed.tables] $placed_table]] placed
+} -result {d.def {design block instances {{u1 x 0 0 N}} die {0 0 100 100}}}
+
+test audit_tables-read-no-design "a placed DEF without its design record fails" -body {
+    bad_table 0 "" [string map {"design d.def block\n" "" "end 5" "end 4"} $placed_table]
+} -result {placed DEF d.def has no design record}
+
+test audit_tables-read-design-repeat "a second design record of a DEF fails" -body {
+    bad_table 0 "" [string map {"design d.def block\n" "design d.def block\ndesign d.def other\n" "end 5" "end 6"} $placed_table]
+} -result {PATH:4: a second record of d.def design}
+
+test audit_tables-read-design-empty "a design record with an empty name fails" -body {
+    bad_table 0 "" [string map {"design d.def block" "design d.def {}"} $placed_table]
+} -result {PATH:3: placed DEF d.def has an empty design name}
 
 test audit_tables-read-macro-unit "a macro size that is not a whole number of database units fails" -body {
     set macros [write_file [file join $scratch reader macros.tables] \

@@ -216,7 +216,7 @@ def read_def(path, dbu, lefs, macros):
             raise Failure(f"{path}: component {name} is not a plain placement of {master}")
         instances.append((name, master, placed.left, placed.bottom,
                           ORIENTATIONS[instance.trans.rot]))
-    return die[0].bbox(), sorted(instances)
+    return design.name, die[0].bbox(), sorted(instances)
 
 
 def reader_message(error):
@@ -391,7 +391,8 @@ def run(options):
             geometry.layer_records(table, name, layout, cell)
             geometry.label_records(table, name, layout, cell)
             geometry.net_records(table, name, layout, cell)
-    for path, die, instances in placed:
+    for path, design, die, instances in placed:
+        table.add("design", word(path), word(design))
         table.add("die", word(path), str(die.left), str(die.bottom), str(die.right), str(die.top))
         for instance in instances:
             name, master, x, y, orientation = instance
