@@ -196,9 +196,9 @@ test audit-taps-no-p "a tap cell without its p tap is a finding" -body {
     found $library audit_tap_no_p
 } -result {{taps {p tap} 0 1}}
 
-test audit-taps-far "devices 15.005 um from their taps are findings of their instance" -body {
-    found $library audit_far
-} -result {{taps {n diffusion to p tap (instance u_far)} 15.005 15.000} {taps {p diffusion to n tap (instance u_far)} 15.005 15.000}}
+test audit-taps-far "devices 15.005 um from their taps are findings of the design, naming their instance" -body {
+    list [found $library audit_block] [found $library audit_far]
+} -result {{{taps {n diffusion to p tap (instance u_far of audit_far)} 15.005 15.000} {taps {p diffusion to n tap (instance u_far of audit_far)} 15.005 15.000}} {}}
 
 test audit-taps-near "devices 14.995 um from their taps are none" -body {
     found $library audit_near
@@ -222,7 +222,7 @@ test audit-findings-cells "no other cell has a finding" -body {
         dict incr cells [lindex $row 0]
     }
     lsort -stride 2 $cells
-} -result {audit_far 2 audit_nwell_long 1 audit_nwell_short 1 audit_pin_narrow 1 audit_pin_wide 1 audit_tap_no_n 2 audit_tap_no_p 1 audit_vertex_off 1 audit_width_narrow 1 audit_width_wide 1}
+} -result {audit_block 2 audit_nwell_long 1 audit_nwell_short 1 audit_pin_narrow 1 audit_pin_wide 1 audit_tap_no_n 2 audit_tap_no_p 1 audit_vertex_off 1 audit_width_narrow 1 audit_width_wide 1}
 
 # the run's output files
 
@@ -286,10 +286,11 @@ for category in database.each_category():
 for item in database.each_item():
     cell = database.cell_by_id(item.cell_id()).name()
     category = database.category_by_id(item.category_id()).name()
-    for value in item.each_value():
-        if value.is_box():
-            box = value.box()
-            print("item", cell, category, "%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top))
+    boxes = [value.box() for value in item.each_value() if value.is_box()]
+    texts = [value.string() for value in item.each_value() if value.is_string()]
+    for box in boxes:
+        print("item", cell, category, "%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top),
+              "{" + " ".join(texts) + "}")
 }
         lassign [audit_case::run $audit_case::python -c $script \
             [file join [run_folder $description] markers.lyrdb]] status output
@@ -311,21 +312,28 @@ test audit-markers-items "each finding is a marker on its cell at its place" -bo
         lassign $row cell check - - - x0 y0 x1 y1
         lappend expected "item $cell $check $x0 $y0 $x1 $y1"
     }
-    expr {[lsort [lsearch -all -inline -glob [markers $library] "item *"]] eq [lsort $expected]}
+    set items [lmap line [lsearch -all -inline -glob [markers $library] "item *"] {lrange $line 0 6}]
+    expr {[lsort $items] eq [lsort $expected]}
 } -result 1
 
-# A latch-up finding's place is in the DEF's coordinates, but its marker goes on the
-# master cell, where those coordinates lie far outside the cell.
-test audit-markers-placed "a placed DEF finding is marked inside the cell it is marked on" -body {
+# A latch-up finding belongs to the DEF's design, audit_block, whose coordinates are the
+# DEF's. u_far sits at x 29.480 um, so its diffusions at x 0.355 to 1.085 in the cell are
+# marked at 29.835 to 30.565 in the design, inside the die.
+test audit-markers-placed "a placed DEF finding is marked in the design's cell at its DEF place" -body {
+    set tables [audit::tables::read [file join [run_folder $library] shapes.tables]]
+    set entry [dict get $tables placed [file join $folder placed.def]]
+    lassign [lmap value [dict get $entry die] {expr {$value * [dict get $tables dbu]}}] left bottom right top
+    set marked {}
     set outside {}
-    foreach line [lsearch -all -inline -glob [markers $library] "item audit_far *"] {
-        lassign [lrange $line 3 end] x0 y0 x1 y1
-        if {$x0 < 0 || $y0 < 0 || $x1 > 1.44 || $y1 > 3.33} {
-            lappend outside [lrange $line 3 end]
+    foreach line [lsearch -all -inline -glob [markers $library] "item *instance u_far *"] {
+        lassign $line - cell check x0 y0 x1 y1 text
+        lappend marked [list $cell $check $x0 $y0 $x1 $y1 $text]
+        if {$x0 < $left || $y0 < $bottom || $x1 > $right || $y1 > $top} {
+            lappend outside $line
         }
     }
-    set outside
-} -result {}
+    list [dict get $entry design] [lsort $marked] $outside
+} -result {audit_block {{audit_block taps 29.835 0.350 30.565 0.770 {n diffusion to p tap (instance u_far of audit_far): 15.005 (15.000)}} {audit_block taps 29.835 1.970 30.565 3.000 {p diffusion to n tap (instance u_far of audit_far): 15.005 (15.000)}}} {}}
 
 # exit statuses
 

@@ -47,7 +47,7 @@ test audit-taps-clean "the clean cells and rows give no finding" -body {
 
 test audit-taps-clean-ran "the ran list counts the rows and gives each rule's greatest distance" -body {
     lrange [ran $clean] 2 end
-} -result {{placed DEFs: 1 judged for the latch-up distance} {placed DEF case.def: 4 instances, 2 n and 2 p diffusion rectangles, 2 n and 2 p tap rectangles} {placed DEF case.def: LU.2 n diffusion to p tap greatest 6.585 um at instance second_1, limit 15.000 um} {placed DEF case.def: LU.3 p diffusion to n tap greatest 6.595 um at instance second_1, limit 15.000 um}}
+} -result {{placed DEFs: 1 judged for the latch-up distance} {placed DEF case.def: design case_block, 4 instances, 2 n and 2 p diffusion rectangles, 2 n and 2 p tap rectangles} {placed DEF case.def: LU.2 n diffusion to p tap greatest 6.585 um at instance second_1, limit 15.000 um} {placed DEF case.def: LU.3 p diffusion to n tap greatest 6.595 um at instance second_1, limit 15.000 um} {placed DEF case.def: findings are filed under the design case_block at their place in the DEF, so their markers open over the design's own GDS}}
 
 test audit-taps-not-run-wells "growth across well edges is written down" -body {
     dict get [taps $clean] not_run
@@ -63,11 +63,11 @@ test audit-taps-no-def "a description without a placed DEF says so" -body {
 # The rows then hold no n tap either, and each p diffusion in them is named.
 test audit-taps-no-n-tap "a tap cell without its n tap" -body {
     findings [audit_tap_cases::without_tap $clean n]
-} -result {{case_tap_1 {n tap} 0 1 {0.000 0.000 0.480 3.330}} {case_logic_1 {p diffusion to n tap (instance first_1)} {no tap} 15.000 {4.590 2.580 5.500 3.000}} {case_logic_1 {p diffusion to n tap (instance second_1)} {no tap} 15.000 {6.030 3.660 6.940 4.080}}}
+} -result {{case_tap_1 {n tap} 0 1 {0.000 0.000 0.480 3.330}} {case_block {p diffusion to n tap (instance first_1 of case_logic_1)} {no tap} 15.000 {4.590 2.580 5.500 3.000}} {case_block {p diffusion to n tap (instance second_1 of case_logic_1)} {no tap} 15.000 {6.030 3.660 6.940 4.080}}}
 
 test audit-taps-no-p-tap "a tap cell without its p tap" -body {
     findings [audit_tap_cases::without_tap $clean p]
-} -result {{case_tap_1 {p tap} 0 1 {0.000 0.000 0.480 3.330}} {case_logic_1 {n diffusion to p tap (instance first_1)} {no tap} 15.000 {4.590 0.350 5.490 0.790}} {case_logic_1 {n diffusion to p tap (instance second_1)} {no tap} 15.000 {6.030 5.870 6.930 6.310}}}
+} -result {{case_tap_1 {p tap} 0 1 {0.000 0.000 0.480 3.330}} {case_block {n diffusion to p tap (instance first_1 of case_logic_1)} {no tap} 15.000 {4.590 0.350 5.490 0.790}} {case_block {n diffusion to p tap (instance second_1 of case_logic_1)} {no tap} 15.000 {6.030 5.870 6.930 6.310}}}
 
 test audit-taps-n-uncontacted "an n tap without licon is on no net" -body {
     findings [audit_tap_cases::uncontacted $clean n]
@@ -128,7 +128,7 @@ test audit-taps-tapless-shapes "taps in a logic cell are named shape by shape" -
 # 10 nm further left and so sits at 14.995 um from the p tap.
 test audit-taps-p-outside "a p diffusion 5 nm past 15 um from its n tap" -body {
     findings [row {first_1 case_logic_1 14170 0 N}]
-} -result {{case_logic_1 {p diffusion to n tap (instance first_1)} 15.005 15.000 {14.440 2.580 15.350 3.000}}}
+} -result {{case_block {p diffusion to n tap (instance first_1 of case_logic_1)} 15.005 15.000 {14.440 2.580 15.350 3.000}}}
 
 test audit-taps-n-inside "an n diffusion 5 nm within 15 um of its p tap" -body {
     set tables [row {first_1 case_logic_1 14170 0 N}]
@@ -137,7 +137,7 @@ test audit-taps-n-inside "an n diffusion 5 nm within 15 um of its p tap" -body {
 
 test audit-taps-n-outside "an n diffusion 5 nm past 15 um from its p tap" -body {
     lsearch -all -inline -index 1 [findings [row {first_1 case_logic_1 14180 0 N}]] {n *}
-} -result {{case_logic_1 {n diffusion to p tap (instance first_1)} 15.005 15.000 {14.450 0.350 15.350 0.790}}}
+} -result {{case_block {n diffusion to p tap (instance first_1 of case_logic_1)} 15.005 15.000 {14.450 0.350 15.350 0.790}}}
 
 test audit-taps-p-inside "a p diffusion 5 nm within 15 um of its n tap" -body {
     set tables [row {first_1 case_logic_1 14160 0 N}]
@@ -155,13 +155,13 @@ test audit-taps-worst-second "the farther of two far devices listed second is ke
     set tables [audit_tap_cases::with_logic [row {two_1 case_two_1 20000 0 N}] case_two_1 \
         {{270 350 600 790} {900 350 1170 790}}]
     lsearch -all -inline -index 1 [findings $tables] {n *}
-} -result {{case_two_1 {n diffusion to p tap (instance two_1)} 20.825 15.000 {20.900 0.350 21.170 0.790}}}
+} -result {{case_block {n diffusion to p tap (instance two_1 of case_two_1)} 20.825 15.000 {20.900 0.350 21.170 0.790}}}
 
 test audit-taps-worst-first "the farther of two far devices listed first is kept" -body {
     set tables [audit_tap_cases::with_logic [row {two_1 case_two_1 20000 0 N}] case_two_1 \
         {{900 350 1170 790} {270 350 600 790}}]
     lsearch -all -inline -index 1 [findings $tables] {n *}
-} -result {{case_two_1 {n diffusion to p tap (instance two_1)} 20.825 15.000 {20.900 0.350 21.170 0.790}}}
+} -result {{case_block {n diffusion to p tap (instance two_1 of case_two_1)} 20.825 15.000 {20.900 0.350 21.170 0.790}}}
 
 # Two taps reach a device together at a growth that neither reaches alone. The nfet
 # diffusion runs 0..10 um at 0.350..0.790, the p taps sit at 2.000..2.210 and
@@ -222,7 +222,7 @@ test audit-taps-pruned-search "the pruned search gives the distance of a plain s
 
 test audit-taps-no-tap "a DEF without taps reports every instance's devices" -body {
     findings [audit_tap_cases::place $clean {{first_1 case_logic_1 4320 0 N} {second_1 case_logic_1 5760 3330 FS}}]
-} -result {{case_logic_1 {n diffusion to p tap (instance first_1)} {no tap} 15.000 {4.590 0.350 5.490 0.790}} {case_logic_1 {n diffusion to p tap (instance second_1)} {no tap} 15.000 {6.030 5.870 6.930 6.310}} {case_logic_1 {p diffusion to n tap (instance first_1)} {no tap} 15.000 {4.590 2.580 5.500 3.000}} {case_logic_1 {p diffusion to n tap (instance second_1)} {no tap} 15.000 {6.030 3.660 6.940 4.080}}}
+} -result {{case_block {n diffusion to p tap (instance first_1 of case_logic_1)} {no tap} 15.000 {4.590 0.350 5.490 0.790}} {case_block {n diffusion to p tap (instance second_1 of case_logic_1)} {no tap} 15.000 {6.030 5.870 6.930 6.310}} {case_block {p diffusion to n tap (instance first_1 of case_logic_1)} {no tap} 15.000 {4.590 2.580 5.500 3.000}} {case_block {p diffusion to n tap (instance second_1 of case_logic_1)} {no tap} 15.000 {6.030 3.660 6.940 4.080}}}
 
 # orientations
 
@@ -234,7 +234,7 @@ test audit-taps-fs "an FS instance's devices land mirrored in y" -body {
     lmap finding [findings [row {tap_1 case_tap_1 0 3330 FS} {flip_1 case_logic_1 30000 3330 FS}]] {
         lrange $finding 1 end
     }
-} -result {{{n diffusion to p tap (instance flip_1)} 30.825 15.000 {30.270 5.870 31.170 6.310}} {{p diffusion to n tap (instance flip_1)} 30.835 15.000 {30.270 3.660 31.180 4.080}}}
+} -result {{{n diffusion to p tap (instance flip_1 of case_logic_1)} 30.825 15.000 {30.270 5.870 31.170 6.310}} {{p diffusion to n tap (instance flip_1 of case_logic_1)} 30.835 15.000 {30.270 3.660 31.180 4.080}}}
 
 # FN mirrors x: the pfet's 0.270..1.180 lands at 1.440 - 1.180 .. 1.440 - 0.270 past 30.
 test audit-taps-fn "an FN instance's devices land mirrored in x" -body {
@@ -309,6 +309,12 @@ test audit-taps-def-missing "a placed DEF of the description missing from the ta
     dict set library placed {case.def other.def}
     taps $clean $library
 } -returnCodes error -result {taps: placed DEF other.def of the description is not in the geometry tables}
+
+test audit-taps-def-no-design "a placed DEF without its design in the tables cannot run" -body {
+    set tables $clean
+    dict unset tables placed case.def design
+    taps $tables
+} -returnCodes error -result {taps: design is missing from placed DEF case.def in the geometry tables}
 
 test audit-taps-tap-cell-missing "a tap cell of the description missing from the tables cannot run" -body {
     set tables $clean

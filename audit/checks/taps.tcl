@@ -405,6 +405,7 @@ proc audit::check::taps::placed {path entry cells limits dbu} {
     if {![dict exists $entry instances]} {
         error "placed DEF $path has no instances in the geometry tables"
     }
+    set design [inputs::need $entry design "placed DEF $path in the geometry tables"]
 
     # devices and taps in DEF coordinates
     set masters {}
@@ -481,11 +482,11 @@ proc audit::check::taps::placed {path entry cells limits dbu} {
         }
         dict for {name value} $worst {
             lassign $value d cell rect
+            set what "$item (instance $name of $cell)"
             if {$d eq "none"} {
-                finding $cell "$item (instance $name)" "no tap" [audit::geom::to_um $limit $dbu] $rect $dbu
+                finding $design $what "no tap" [audit::geom::to_um $limit $dbu] $rect $dbu
             } elseif {$d > $limit} {
-                finding $cell "$item (instance $name)" [audit::geom::to_um $d $dbu] \
-                    [audit::geom::to_um $limit $dbu] $rect $dbu
+                finding $design $what [audit::geom::to_um $d $dbu] [audit::geom::to_um $limit $dbu] $rect $dbu
             }
         }
         if {[llength $near] == 0} {
@@ -500,10 +501,12 @@ proc audit::check::taps::placed {path entry cells limits dbu} {
     }
 
     variable ran
-    lappend ran "placed DEF $path: $count instances, [llength [dict get $devices n]] n and\
+    lappend ran "placed DEF $path: design $design, $count instances, [llength [dict get $devices n]] n and\
         [llength [dict get $devices p]] p diffusion rectangles, [llength [dict get $taps n]] n and\
         [llength [dict get $taps p]] p tap rectangles"
     foreach line $counts {
         lappend ran "placed DEF $path: $line"
     }
+    lappend ran "placed DEF $path: findings are filed under the design $design at their place in\
+        the DEF, so their markers open over the design's own GDS"
 }

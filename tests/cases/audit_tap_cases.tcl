@@ -101,7 +101,7 @@ proc audit_tap_cases::rows {} {
 proc audit_tap_cases::tables {} {
     dict create dbu 0.001 \
         cells [dict create case_logic_1 [logic_cell] case_tap_1 [tap_cell]] \
-        placed [dict create case.def [dict create instances [rows] die {0 0 30000 6660}]]
+        placed [dict create case.def [dict create design case_block instances [rows] die {0 0 30000 6660}]]
 }
 
 # changes
