@@ -36,7 +36,8 @@ The run reads the views once, judges every cell and writes three files into the 
      - One finding a line: cell, check, item, measured, limit and its place in um
    * - ``markers.lyrdb``
      - KLayout's marker database, one category per check, over the library's GDS (for
-       edra the run also writes ``library.gds``, its cells in one file)
+       edra the run also writes ``library.gds``, its cells in one file), and for the
+       findings of a placed DEF over the block's GDS
 
 A gating run prints every finding as ``audit: CHECK CELL ITEM: MEASURED (limit LIMIT)``,
 and a report-only run prints the count of each check.
@@ -104,8 +105,8 @@ Geometry tables
 KLayout's own readers, in one process run by ``$PYTHON_EXE``. For each cell it writes
 every layer merged and cut into disjoint rectangles, vertices off the grid, labels, the
 shapes of each labelled net (from KLayout's LayoutToNetlist over the description's
-connections), and the LEF outline, pins and obstructions. For each DEF it writes the die
-and every placed instance. KLayout's LEF reader keeps no SITE, so
+connections), and the LEF outline, pins and obstructions. For each DEF it writes the
+design's name, the die and every placed instance. KLayout's LEF reader keeps no SITE, so
 ``audit/openroad/macros.tcl`` reads the same LEFs with OpenROAD's reader for each macro's
 site, class, symmetry, size and origin, and each pin's use and direction.
 
@@ -131,8 +132,9 @@ and stops on any line it cannot parse.
      - a label of the cell itself, and the shapes of a labelled net on one layer
    * - ``lefoutline``, ``pin``, ``obs``
      - the macro's outline, each pin's shapes by LEF layer, and the obstructions
-   * - ``die DEF ...``, ``instance DEF NAME MASTER X Y ORIENT``
-     - a placed DEF's die and its components
+   * - ``design DEF NAME``, ``die DEF ...``, ``instance DEF NAME MASTER X Y ORIENT``
+     - a placed DEF's design (the top cell KLayout makes of it), its die and its
+       components
    * - ``macro``, ``lefpin``
      - OpenROAD's site, class, symmetry, size and origin in um, and each pin's use and
        direction
@@ -169,8 +171,9 @@ macro and every top GDS cell) and stop on the same faults.
        stated implant bands.
    * - taps
      - ``n tap`` and ``p tap`` (missing), ``... not contacted``, ``... not on NET``,
-       ``tap in tapless cell``, and in a placed DEF ``n diffusion to p tap (instance I)``
-       and ``p diffusion to n tap (instance I)``
+       ``tap in tapless cell``, and in a placed DEF
+       ``n diffusion to p tap (instance I of M)`` and
+       ``p diffusion to n tap (instance I of M)``
      - each tap cell's stated taps contacted and on their nets, no tap in any other cell,
        and every diffusion within LU.2 and LU.3 of a tap of its well
    * - lefgds
@@ -190,6 +193,12 @@ LU.2 and LU.3. It is the smallest square growth of the taps of its kind that cov
 whole diffusion rectangle, found in whole database units. The Magic deck also stops its
 growth at nwell edges and we do not, so a tap across a gap in the well can count. The
 report says so under the check's Not run.
+
+A finding of a placed DEF belongs to the DEF's design, with its place in the DEF's
+coordinates, and its item names the instance and its master, as in
+``n diffusion to p tap (instance request_1 of edra_ac2_1)``. Its marker therefore sits in
+the design's cell and opens right over the block's GDS, whose top cell is that design
+(``edra_handshake`` in ``build/block/6_final.gds``).
 
 Damaged copies
 --------------
@@ -215,9 +224,6 @@ Limits of the first part
   by grid and not judged by wells. The report names each such cell under Not run.
 * Diffusion and taps of a placed instance are split by the master's own nwell, not by
   the block's merged wells.
-* A finding of a placed DEF is filed under the instance's master with its place in the
-  DEF's coordinates, so its marker in ``markers.lyrdb`` sits outside that cell's outline.
-  The item names the instance.
 
 Pin access
 ----------
