@@ -4,14 +4,14 @@ These are the runs of the audit's first part (grid, wells, taps and lefgds) on o
 
 ## How the runs were made
 
-Both runs come from `make audit` at commit COMMIT, on a tree where `make cells` and `make block` had run, so the edra run read the built cells and the routed handshake block's DEF. The hd run read the kit's GDS, its two cell LEFs (sky130_fd_sc_hd and sky130_ef_sc_hd) and its nominal technology LEF from the PDK.
+Both runs come from `make audit` at commit 4ff51d0, pinned to one core with `taskset`, on a tree where `make cells` and `make block` had run, so the edra run read the built cells and the routed handshake block's DEF. The hd run read the kit's GDS, its two cell LEFs (sky130_fd_sc_hd and sky130_ef_sc_hd) and its nominal technology LEF from the PDK.
 
 | library | command | exit | findings | time |
 |---|---|---|---|---|
-| edra | `tclsh audit/edra.tcl audit/libraries/edra.tcl build/audit/edra` | 0 | 0 | EDRA_TIME s |
-| sky130_fd_sc_hd | `tclsh audit/edra.tcl audit/libraries/sky130_fd_sc_hd.tcl build/audit/sky130_fd_sc_hd` | 0 (report only) | 738 | HD_TIME s |
+| edra | `tclsh audit/edra.tcl audit/libraries/edra.tcl build/audit/edra` | 0 | 0 | 0.5 s |
+| sky130_fd_sc_hd | `tclsh audit/edra.tcl audit/libraries/sky130_fd_sc_hd.tcl build/audit/sky130_fd_sc_hd` | 0 (report only) | 738 | 4.9 s |
 
-The hd time is the whole run on one core: KLayout's tables of all 446 cells, OpenROAD's LEF reader, the table reader and the four checks. The budget for it is one minute on two cores.
+The hd time is the whole run on one core: KLayout's tables of all 446 cells, OpenROAD's LEF reader, the table reader and the four checks. KLayout's tables took 2.4 s of it, OpenROAD 0.2 s, the table reader 0.5 s and the lefgds check, the slowest of the four, 1.2 s. The budget for it is one minute on two cores.
 
 ## edra
 
