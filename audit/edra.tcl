@@ -24,34 +24,35 @@ proc audit::cannot_run {message} {
 
 # description
 
-# A description or rules file runs in an interpreter of its own. Its exit is hidden there,
-# because an exit in a child interpreter still ends the whole audit, with status 0.
-proc audit::sandbox {} {
+# A description or rules file runs in an interpreter of its own and leaves a dict in one
+# variable. Its exit is hidden there, because an exit in a child interpreter still ends the
+# whole audit, with status 0.
+proc audit::read_script {path variable what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$what $path cannot be read"
+    }
+    if {[file size $path] == 0} {
+        error "$what $path is empty"
+    }
     set sandbox [interp create]
     interp hide $sandbox exit
-    return $sandbox
+    $sandbox eval [list set here [file dirname [file normalize $path]]]
+    $sandbox eval [list set $variable {}]
+    if {[catch {$sandbox eval [list source $path]} message]} {
+        interp delete $sandbox
+        error "$what $path is garbled: $message"
+    }
+    set value [$sandbox eval [list set $variable]]
+    interp delete $sandbox
+    if {[catch {dict size $value}]} {
+        error "$what $path does not leave a dict in $variable"
+    }
+    return $value
 }
 
 proc audit::load_description {path} {
     variable required
-    if {![file isfile $path] || ![file readable $path]} {
-        error "library description $path cannot be read"
-    }
-    if {[file size $path] == 0} {
-        error "library description $path is empty"
-    }
-    set sandbox [sandbox]
-    $sandbox eval [list set here [file dirname [file normalize $path]]]
-    $sandbox eval {set library {}}
-    if {[catch {$sandbox eval [list source $path]} message]} {
-        interp delete $sandbox
-        error "library description $path is garbled: $message"
-    }
-    set library [$sandbox eval {set library}]
-    interp delete $sandbox
-    if {[catch {dict size $library}]} {
-        error "library description $path does not leave a dict in library"
-    }
+    set library [read_script $path library "library description"]
     foreach key $required {
         if {![dict exists $library $key]} {
             error "library description $path has no $key"
@@ -67,18 +68,8 @@ proc audit::load_description {path} {
 }
 
 proc audit::load_rules {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "rules file $path cannot be read"
-    }
-    set sandbox [sandbox]
-    $sandbox eval {set rules {}}
-    if {[catch {$sandbox eval [list source $path]} message]} {
-        interp delete $sandbox
-        error "rules file $path is garbled: $message"
-    }
-    set rules [$sandbox eval {set rules}]
-    interp delete $sandbox
-    if {[catch {dict size $rules}] || [dict size $rules] == 0} {
+    set rules [read_script $path rules "rules file"]
+    if {[dict size $rules] == 0} {
         error "rules file $path holds no rules"
     }
     dict for {name rule} $rules {
