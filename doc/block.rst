@@ -91,8 +91,11 @@ Place and route
 The flow reads our site and cell LEF, our typical Liberty and our GDS in place of the
 platform's cell views, and keeps only the sky130hs technology LEF, so no kit cell can enter
 the block. The rows are ``edra_unit``, the tracks come from ``block/tracks.tcl``, and
-``edra_tap_1`` goes in every row at most 14 um apart. The die is 34.56 um by 36.63 um with a
-core of 60 sites by 9 rows.
+OpenROAD's ``tapcell -distance 14`` places ``edra_tap_1``. It staggers the taps between rows
+that share a well, so rows 1 to 7 hold one tap each and rows 0 and 8 two, and each well gets
+a tap about every 14 um. The audit's taps check measures the farthest diffusion of the
+routed block at 9.120 um from a tap of its kind (``reports/audit.md``). The die is 34.56 um
+by 36.63 um with a core of 60 sites by 9 rows.
 
 A few settings need a word.
 
