@@ -143,6 +143,47 @@ proc audit::geom::distance {a b} {
     return [expr {hypot($dx, $dy)}]
 }
 
+# Rectangles that overlap or share a stretch of edge belong to one shape; rectangles that
+# meet only at a corner do not. Returns the shapes as lists of indexes into rects, in the
+# order of their first rectangle.
+proc audit::geom::groups {rects} {
+    set count [llength $rects]
+    for {set i 0} {$i < $count} {incr i} {
+        set parent($i) $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rects $i] ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $rects $j] bx0 by0 bx1 by1
+            set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+            set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {$dx < 0 || $dy < 0 || ($dx == 0 && $dy == 0)} {
+                continue
+            }
+            set a $i
+            while {$parent($a) != $a} {
+                set a $parent($a)
+            }
+            set b $j
+            while {$parent($b) != $b} {
+                set b $parent($b)
+            }
+            if {$a != $b} {
+                set parent([expr {max($a, $b)}]) [expr {min($a, $b)}]
+            }
+        }
+    }
+    set members {}
+    for {set i 0} {$i < $count} {incr i} {
+        set root $i
+        while {$parent($root) != $root} {
+            set root $parent($root)
+        }
+        dict lappend members $root $i
+    }
+    return [dict values $members]
+}
+
 # units
 
 proc audit::geom::to_dbu {um dbu} {

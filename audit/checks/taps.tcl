@@ -93,42 +93,11 @@ proc audit::check::taps::finding {cell item measured limit place dbu} {
         limit $limit place [audit::geom::rect_um $place $dbu]]
 }
 
-# Rectangles that overlap or share a stretch of edge form one shape; rectangles that
-# meet only at a corner do not.
+# the tap shapes, each as its list of rectangles
 proc audit::check::taps::groups {rects} {
-    set count [llength $rects]
-    for {set i 0} {$i < $count} {incr i} {
-        set parent($i) $i
+    lmap group [audit::geom::groups $rects] {
+        lmap index $group {lindex $rects $index}
     }
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $rects $i] ax0 ay0 ax1 ay1
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $rects $j] bx0 by0 bx1 by1
-            set x [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
-            set y [expr {min($ay1, $by1) - max($ay0, $by0)}]
-            if {$x < 0 || $y < 0 || ($x == 0 && $y == 0)} {
-                continue
-            }
-            set a [root parent $i]
-            set b [root parent $j]
-            if {$a != $b} {
-                set parent($b) $a
-            }
-        }
-    }
-    set members {}
-    for {set i 0} {$i < $count} {incr i} {
-        dict lappend members [root parent $i] [lindex $rects $i]
-    }
-    return [dict values $members]
-}
-
-proc audit::check::taps::root {array_name i} {
-    upvar 1 $array_name parent
-    while {$parent($i) != $i} {
-        set i $parent($i)
-    }
-    return $i
 }
 
 # tap cells

@@ -186,44 +186,6 @@ proc audit::check::wells::walk {line start stop toward} {
     list [expr {$stop ne "" && $cursor == $stop}] [expr {abs($cursor - $start)}] $visits
 }
 
-# pieces grouped by shared edges
-
-proc audit::check::wells::joined {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
-    set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
-    expr {($dx >= 0 && $dy > 0) || ($dx > 0 && $dy >= 0)}
-}
-
-# lists of indexes of the pieces that share an edge, directly or through others
-proc audit::check::wells::groups {pieces} {
-    set count [llength $pieces]
-    set group {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend group $index
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set from [lindex $group $j]
-            set to [lindex $group $i]
-            if {$from == $to || ![joined [lindex $pieces $i] [lindex $pieces $j]]} {
-                continue
-            }
-            set next {}
-            foreach value $group {
-                lappend next [expr {$value == $from ? $to : $value}]
-            }
-            set group $next
-        }
-    }
-    set result {}
-    for {set index 0} {$index < $count} {incr index} {
-        dict lappend result [lindex $group $index] $index
-    }
-    dict values $result
-}
-
 # one layer of one cell
 
 proc audit::check::wells::finding {cell item measured limit place dbu} {
@@ -335,7 +297,7 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
                     lappend reach [list [expr {abs($far - $edge)}] $far $edge]
                 }
             }
-            foreach group [groups $held] {
+            foreach group [audit::geom::groups $held] {
                 set rects {}
                 set deepest {0}
                 foreach index $group {
@@ -369,7 +331,7 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
     }
     foreach kind {missing extra} item {hole stray} pieces [list $missing $extra] {
         set candidates {}
-        foreach group [groups $pieces] {
+        foreach group [audit::geom::groups $pieces] {
             set rects {}
             set touched 0
             foreach index $group {
@@ -389,7 +351,7 @@ proc audit::check::wells::compare {cell layer expected actual dbu} {
                     lappend hidden [lindex $tiles $index]
                 }
             }
-            foreach group [groups $hidden] {
+            foreach group [audit::geom::groups $hidden] {
                 set rects {}
                 foreach index $group {
                     lappend rects [lindex $hidden $index]
