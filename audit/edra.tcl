@@ -10,12 +10,15 @@ foreach check {grid wells taps lefgds tracks} {
 namespace eval audit {
     variable checks {grid wells taps lefgds tracks}
     variable required {
-        name report_only kit gds lef technology_lef spice liberty layers labels connect metals
-        lef_layers sites row_height wells supplies tap_cells pin_access rules
+        name report_only kit layers labels connect metals lef_layers sites row_height wells
+        supplies tap_cells pin_access rules
     }
     # keys a check returns beside findings, ran and not_run
     variable returns {tracks rows}
+    # Views are checked where the description names them. The geometry tables need the
+    # first three, and no check reads a SPICE netlist or Liberty yet.
     variable files {gds lef technology_lef spice liberty}
+    variable needs {gds lef technology_lef}
 }
 
 # Any failure to read a description, a view or a tool's output ends here with status 2.
@@ -101,8 +104,18 @@ proc audit::check_kit {library} {
 }
 
 proc audit::check_files {library path} {
+    variable checks
     variable files
+    variable needs
+    foreach key $needs {
+        if {![dict exists $library $key]} {
+            error "[join $checks {, }] not run: the library description $path names no $key files"
+        }
+    }
     foreach key $files {
+        if {![dict exists $library $key]} {
+            continue
+        }
         set names [dict get $library $key]
         if {[llength $names] == 0} {
             error "library description $path names no $key file"

@@ -461,6 +461,18 @@ test audit-description-key "a description without wells exits 2" -body {
     audit_lines [derived no_wells $clean {dict unset library wells}]
 } -result [list 2 [list "audit: library description [file join $descriptions no_wells.tcl] has no wells"]]
 
+# Only the views that the checks read must be named. No check reads a SPICE netlist or
+# Liberty yet, and the geometry tables need GDS, LEF and the technology LEF.
+test audit-description-no-netlist "a description without SPICE and Liberty runs every check" -body {
+    set description [derived no_netlist $clean {dict unset library spice} {dict unset library liberty}]
+    lassign [audit $description] status output
+    list $status [regexp {could not run} $output]
+} -result {0 0}
+
+test audit-description-no-gds "a description without GDS runs no check and exits 2" -body {
+    audit_lines [derived no_gds $clean {dict unset library gds}]
+} -match glob -result [list 2 [list "audit: grid, wells, taps, lefgds, tracks* not run: the library description [file join $descriptions no_gds.tcl] names no gds files"]]
+
 test audit-description-kit "a description of the kit nokit exits 2" -body {
     audit_lines [derived nokit $clean {dict set library kit nokit}]
 } -result [list 2 [list "audit: kit nokit is not under PDK_ROOT ($::env(PDK_ROOT))"]]
