@@ -12,7 +12,7 @@ timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
 .PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb block-extract audit audit-edra \
-	audit-hd audit-access test signoff check clean
+	audit-hd audit-hs audit-edra-hs audit-access test signoff check clean
 
 all: cells
 
@@ -110,7 +110,7 @@ block-extract:
 # The audit of our library, whose findings gate, and of the kit's hd library, whose
 # findings are reported only. Neither rebuilds what it reads, so a damaged copy of a
 # built view stays damaged for the audit.
-audit: audit-edra audit-hd audit-access
+audit: audit-edra audit-hd audit-hs audit-edra-hs audit-access
 
 audit-edra:
 	@$(call timed,$(TCLSH) audit/edra.tcl audit/libraries/edra.tcl build/audit/edra,audit-edra); \
@@ -119,6 +119,18 @@ audit-edra:
 audit-hd:
 	@$(call timed,$(TCLSH) audit/edra.tcl audit/libraries/sky130_fd_sc_hd.tcl \
 		build/audit/sky130_fd_sc_hd,audit-hd); \
+	exit $$status
+
+# The kit's hs library, whose rows edra shares, reported only, and the junctions of edra's
+# cells with hs's in both orders
+audit-hs:
+	@$(call timed,$(TCLSH) audit/edra.tcl audit/libraries/sky130_fd_sc_hs.tcl \
+		build/audit/sky130_fd_sc_hs,audit-hs); \
+	exit $$status
+
+audit-edra-hs:
+	@$(call timed,$(TCLSH) audit/across.tcl audit/libraries/edra.tcl \
+		audit/libraries/sky130_fd_sc_hs.tcl build/audit/edra_sky130_fd_sc_hs,audit-edra-hs); \
 	exit $$status
 
 # OpenROAD's pin access as a second opinion on the tracks check of both audits, which
