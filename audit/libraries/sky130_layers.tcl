@@ -10,6 +10,9 @@ dict set library layers {
     tap 65/44
     psdm 94/20
     nsdm 93/44
+    npc 95/20
+    hvtp 78/44
+    lvtn 125/44
     poly 66/20
     licon 66/44
     li1 67/20
@@ -67,6 +70,32 @@ dict set library resistors {
     met3 met3_res
     met4 met4_res
     met5 met5_res
+}
+
+# Layer groups of the abutment check, each with the kit's rule names. A keep-out group keeps
+# its shapes half the space rule from a cell's edges. Frame groups reach the edges and merge
+# with the neighbour's, and so do the rails of the groups marked rails.
+dict set library abutment {
+    difftap {layers {diff tap} space difftap.3}
+    poly {layers poly space poly.2}
+    licon {layers licon space licon.2}
+    li1 {layers li1 space li.3 width li.1 rails 1}
+    mcon {layers mcon space ct.2}
+    met1 {layers met1 space m1.2 width m1.1 rails 1}
+    via {layers via space via.2}
+    met2 {layers met2 space m2.2}
+    via2 {layers via2 space via2.2}
+    met3 {layers met3 space m3.2}
+    via3 {layers via3 space via3.2}
+    met4 {layers met4 space m4.2}
+    via4 {layers via4 space via4.2}
+    met5 {layers met5 space m5.2}
+    nwell {layers nwell space nwell.2a width nwell.1 frame 1}
+    psdm {layers psdm space psdm.1 width psdm.2 frame 1}
+    nsdm {layers nsdm space nsdm.1 width nsdm.2 frame 1}
+    npc {layers npc space npc.2 width npc.1 frame 1}
+    hvtp {layers hvtp space hvtp.2 width hvtp.1 frame 1}
+    lvtn {layers lvtn space lvtn.2 width lvtn.1a frame 1}
 }
 
 dict set library metals {li1 met1 met2 met3 met4 met5}
