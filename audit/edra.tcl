@@ -3,18 +3,18 @@ source [file join $audit_root geometry.tcl]
 source [file join $audit_root tables.tcl]
 source [file join $audit_root report.tcl]
 source [file join $audit_root checks inputs.tcl]
-foreach check {grid wells taps lefgds tracks} {
+foreach check {grid wells taps lefgds tracks abutment} {
     source [file join $audit_root checks $check.tcl]
 }
 
 namespace eval audit {
-    variable checks {grid wells taps lefgds tracks}
+    variable checks {grid wells taps lefgds tracks abutment}
     variable required {
         name report_only kit gds lef technology_lef spice liberty layers labels connect metals
-        lef_layers sites row_height wells supplies tap_cells pin_access rules
+        lef_layers sites row_height wells supplies tap_cells pin_access abutment rules
     }
     # keys a check returns beside findings, ran and not_run
-    variable returns {tracks rows}
+    variable returns {tracks rows abutment {junctions junction_rows}}
     variable files {gds lef technology_lef spice liberty}
 }
 
@@ -268,7 +268,7 @@ proc audit::main {arguments} {
     if {[catch {file mkdir $folder} message]} {
         cannot_run "output folder $folder cannot be made: $message"
     }
-    foreach name {report.md findings.tsv tracks.tsv markers.lyrdb} {
+    foreach name {report.md findings.tsv tracks.tsv abutment.tsv markers.lyrdb} {
         file delete -force [file join $folder $name]
     }
     if {[catch {tables $library $folder} result]} {
@@ -293,6 +293,10 @@ proc audit::main {arguments} {
         audit::report::write_findings [file join $folder findings.tsv] $results
         if {![dict exists $results tracks error]} {
             audit::report::write_tracks [file join $folder tracks.tsv] [dict get $results tracks rows]
+        }
+        if {![dict exists $results abutment error]} {
+            audit::report::write_abutment [file join $folder abutment.tsv] \
+                [dict get $results abutment junctions] [dict get $results abutment junction_rows]
         }
         audit::report::write_markdown [file join $folder report.md] $library $run $results
         audit::report::check_sections [file join $folder report.md] $checks

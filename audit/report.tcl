@@ -69,6 +69,32 @@ proc audit::report::write_tracks {path rows} {
     close $handle
 }
 
+# abutment.tsv
+
+# The abutment check's failing junctions and its draw of clean ones, for the second method
+# to build as real pairs. The header gives the format's version and the database unit, and
+# the last line counts the lines before it.
+proc audit::report::write_abutment {path junctions rows} {
+    foreach key {dbu junctions edge_checks pair_checks milliseconds} {
+        if {![dict exists $junctions $key]} {
+            error "the abutment check's counts have no $key"
+        }
+    }
+    set lines [list "abutment 1 dbu [dict get $junctions dbu]"]
+    lappend lines [join [list total [dict get $junctions junctions] [dict get $junctions edge_checks] \
+        [dict get $junctions pair_checks] [dict get $junctions milliseconds]] \t]
+    foreach row $rows {
+        if {[llength $row] != 11 || [lindex $row 0] ne "junction" || [lindex $row 1] ni {fail clean}} {
+            error "an abutment row is not a junction line of 11 fields: $row"
+        }
+        lappend lines [join [lmap value $row {field $value}] \t]
+    }
+    lappend lines "end [llength $lines]"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 # report.md
 
 proc audit::report::cell_text {text} {
@@ -124,6 +150,9 @@ proc audit::report::write_markdown {path library run results} {
         foreach sentence [dict get $result ran] {
             lappend lines "- $sentence"
         }
+        if {[dict exists $result junctions]} {
+            lappend lines {*}[abutment_counts [dict get $result junctions]]
+        }
         lappend lines "" "### Found" ""
         set findings [sorted [dict get $result findings]]
         if {[llength $findings] == 0} {
@@ -137,6 +166,7 @@ proc audit::report::write_markdown {path library run results} {
             foreach finding $findings {
                 regsub { \(instance [^)]*\)$} [dict get $finding item] {} kind
                 regsub {^pin \S+} $kind pin kind
+                regsub {^(\S+ \S+) \S+ \| .*$} $kind {\1} kind
                 dict incr kinds $kind
             }
             lappend lines "| item | findings |" "|---|---|"
@@ -144,7 +174,22 @@ proc audit::report::write_markdown {path library run results} {
                 lappend lines "| [cell_text $kind] | [dict get $kinds $kind] |"
             }
             lappend lines ""
-            lappend lines "| cell | item | measured | limit | place (um) |" "|---|---|---|---|---|"
+            # Junctions of the abutment check come by class below, the rest one a line.
+            set junctions {}
+            if {[dict exists $result classes]} {
+                set others {}
+                foreach finding $findings {
+                    if {[string first " | " [dict get $finding item]] >= 0} {
+                        lappend junctions $finding
+                    } else {
+                        lappend others $finding
+                    }
+                }
+                set findings $others
+            }
+            if {[llength $findings]} {
+                lappend lines "" "| cell | item | measured | limit | place (um) |" "|---|---|---|---|---|"
+            }
             foreach finding $findings {
                 set row {}
                 foreach key {cell item measured limit} {
@@ -152,6 +197,9 @@ proc audit::report::write_markdown {path library run results} {
                 }
                 lappend row [join [dict get $finding place] " "]
                 lappend lines "| [join $row { | }] |"
+            }
+            if {[llength $junctions]} {
+                lappend lines {*}[abutment_classes [dict get $result classes]]
             }
         }
         lappend lines "" "### Not run" ""
@@ -167,6 +215,48 @@ proc audit::report::write_markdown {path library run results} {
     set handle [open $path w]
     puts -nonewline $handle [join $lines \n]
     close $handle
+}
+
+proc audit::report::abutment_counts {junctions} {
+    set lines [list "" "| count | value |" "|---|---|"]
+    foreach {key text} {
+        junctions "junctions covered" edges edges edge_checks "edge checks"
+        breaking "edges breaking a keep-out" pair_checks "pair checks"
+        top_bottom_checks "top and bottom checks" failing "failing junctions"
+        classes "failing classes" milliseconds "time (ms)"
+    } {
+        if {[dict exists $junctions $key]} {
+            lappend lines "| $text | [dict get $junctions $key] |"
+        }
+    }
+    return $lines
+}
+
+# one line a failing class, with its junctions as A FLIP | B ORIENT and the row offset
+proc audit::report::abutment_classes {classes} {
+    set lines [list "" "| class | junctions | group | rule | least (um) |" "|---|---|---|---|---|"]
+    dict for {number members} $classes {
+        set pairs {}
+        set rules {}
+        set least {}
+        foreach member $members {
+            lassign $member left flip right orient k group rule value
+            set pair "$left $flip \| $right $orient"
+            if {$k != 0} {
+                append pair " row $k"
+            }
+            dict set pairs $pair 1
+            dict set rules "$group $rule" 1
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+        }
+        set groups [lsort -unique [lmap key [dict keys $rules] {lindex $key 0}]]
+        set names [lsort -unique [lmap key [dict keys $rules] {lindex $key 1}]]
+        lappend lines "| $number | [join [dict keys $pairs] {, }] | [join $groups {, }] |\
+            [join $names {, }] | $least |"
+    }
+    return $lines
 }
 
 # A report that lost a check's section, or one of its three parts, is a failed run.
