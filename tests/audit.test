@@ -301,10 +301,10 @@ test audit-tsv-place "each finding has four coordinates in um" -body {
 
 test audit-report-sections "report.md has Run, Found and Not run for each check" -body {
     set text [read_file $cases_report]
-    list [regexp -all -line {^## (grid|wells|taps|lefgds|tracks)$} $text] \
+    list [regexp -all -line {^## (grid|wells|taps|lefgds|tracks|abutment)$} $text] \
         [regexp -all -line {^### (Run|Found|Not run)$} $text] \
         [audit::report::check_sections $cases_report $checks]
-} -result {5 15 {}}
+} -result {6 18 {}}
 
 test audit-report-findings "report.md names each finding under its check" -body {
     set text [read_file $cases_report]
@@ -358,7 +358,7 @@ for item in database.each_item():
 
 test audit-markers "markers.lyrdb has one category per check with its findings" -body {
     lsearch -all -inline -glob [markers $library] "category *"
-} -result {{category grid 7} {category wells 2} {category taps 4} {category lefgds 3} {category tracks 0}}
+} -result {{category grid 7} {category wells 2} {category taps 4} {category lefgds 3} {category tracks 0} {category abutment 0}}
 
 test audit-markers-items "each finding is a marker on its cell at its place" -body {
     set expected {}
