@@ -165,57 +165,121 @@ proc audit::check::abutment::inside_intervals {inner outer} {
 # A piece is {d0 d1 y0 y1 frame net}: depth from the edge inward (negative past it), y from
 # the cell's bottom, whether it is a frame piece, and its supply net or {} for any other.
 
-# Rectangles of the group's layers, and of each supply net on them, in the cell's own
-# coordinates with the outline's corner at the origin, clipped to a window.
-proc audit::check::abutment::window_shapes {cell data group supplies origin window} {
-    lassign $origin ox oy
+# Rectangles of a group's layers, and of each supply net on them, clipped to a window,
+# by net: each supply net the shapes have, then {} for the rest. Shapes are a group's part
+# of a cell's shapes, as group_shapes gives them.
+proc audit::check::abutment::window_shapes {shapes window} {
     lassign $window wx0 wy0 wx1 wy1
-    set layers [dict get $group layers]
     set drawn {}
-    foreach layer $layers {
-        lappend drawn [clip [inputs::layer $cell $data $layer] $ox $oy $wx0 $wy0 $wx1 $wy1]
+    foreach rects [dict get $shapes layers] {
+        lappend drawn [clip $rects $wx0 $wy0 $wx1 $wy1]
     }
-    set shapes [lindex $drawn 0]
+    set merged [lindex $drawn 0]
     foreach more [lrange $drawn 1 end] {
-        set shapes [audit::geom::or $shapes $more]
+        set merged [audit::geom::or $merged $more]
     }
-    if {[llength $shapes] == 0} {
+    if {[llength $merged] == 0} {
         return {}
     }
-    set nets [inputs::part $cell $data nets]
-    set result {}
-    set rest $shapes
-    foreach net $supplies {
-        if {![dict exists $nets $net]} {
-            continue
-        }
-        set own {}
-        foreach layer $layers {
-            set part [clip [inputs::net_layer $cell $data $net $layer] $ox $oy $wx0 $wy0 $wx1 $wy1]
-            set own [audit::geom::or $own $part]
-        }
-        if {[llength $own]} {
-            lappend result $net $own
-            set rest [audit::geom::not $rest $own]
+    set supply {}
+    dict for {net layers} [dict get $shapes nets] {
+        foreach rects $layers {
+            foreach rect [clip $rects $wx0 $wy0 $wx1 $wy1] {
+                lappend supply [list $net $rect]
+            }
         }
     }
-    if {[llength $rest]} {
-        lappend result {} $rest
+    if {[llength $supply] == 0} {
+        return [list {} $merged]
+    }
+
+    # A merged rectangle lies on one net as a rule, so it is taken whole when one supply
+    # net covers it and cut only where the nets' shapes cover part of it.
+    set result {}
+    foreach rect $merged {
+        lassign $rect x0 y0 x1 y1
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        set covering {}
+        foreach item $supply {
+            lassign $item net other
+            lassign $other ox0 oy0 ox1 oy1
+            if {$ox0 >= $x1 || $ox1 <= $x0 || $oy0 >= $y1 || $oy1 <= $y0} {
+                continue
+            }
+            dict lappend covering $net $other
+        }
+        if {[dict size $covering] == 0} {
+            dict lappend result {} $rect
+            continue
+        }
+        set rest [list $rect]
+        dict for {net others} $covering {
+            set own [audit::geom::and [list $rect] $others]
+            if {[dict size $covering] == 1 && [audit::geom::area $own] == $area} {
+                dict lappend result $net $rect
+                set rest {}
+                break
+            }
+            foreach piece $own {
+                dict lappend result $net $piece
+            }
+            set rest [audit::geom::not $rest $others]
+        }
+        foreach piece $rest {
+            dict lappend result {} $piece
+        }
     }
     return $result
 }
 
-proc audit::check::abutment::clip {rects ox oy wx0 wy0 wx1 wy1} {
+# A cell's shapes of each group, read once, with the outline's corner at the origin: the
+# rectangles of each layer, and of each supply net on each layer.
+proc audit::check::abutment::group_shapes {cell data settings supplies origin} {
+    lassign $origin ox oy
+    set nets [inputs::part $cell $data nets]
+    set result {}
+    dict for {name group} $settings {
+        set layers {}
+        foreach layer [dict get $group layers] {
+            lappend layers [moved [inputs::layer $cell $data $layer] $ox $oy]
+        }
+        set by_net {}
+        foreach net $supplies {
+            if {![dict exists $nets $net]} {
+                continue
+            }
+            set on {}
+            foreach layer [dict get $group layers] {
+                lappend on [moved [inputs::net_layer $cell $data $net $layer] $ox $oy]
+            }
+            dict set by_net $net $on
+        }
+        dict set result $name [dict create layers $layers nets $by_net]
+    }
+    return $result
+}
+
+proc audit::check::abutment::moved {rects ox oy} {
+    if {$ox == 0 && $oy == 0} {
+        return $rects
+    }
+    lmap rect $rects {
+        lassign $rect x0 y0 x1 y1
+        list [expr {$x0 - $ox}] [expr {$y0 - $oy}] [expr {$x1 - $ox}] [expr {$y1 - $oy}]
+    }
+}
+
+proc audit::check::abutment::clip {rects wx0 wy0 wx1 wy1} {
     set result {}
     foreach rect $rects {
         lassign $rect x0 y0 x1 y1
-        set x0 [expr {max($x0 - $ox, $wx0)}]
-        set x1 [expr {min($x1 - $ox, $wx1)}]
+        set x0 [expr {max($x0, $wx0)}]
+        set x1 [expr {min($x1, $wx1)}]
         if {$x0 >= $x1} {
             continue
         }
-        set y0 [expr {max($y0 - $oy, $wy0)}]
-        set y1 [expr {min($y1 - $oy, $wy1)}]
+        set y0 [expr {max($y0, $wy0)}]
+        set y1 [expr {min($y1, $wy1)}]
         if {$y0 < $y1} {
             lappend result [list $x0 $y0 $x1 $y1]
         }
@@ -553,9 +617,9 @@ proc audit::check::abutment::turned {box turn} {
 
 # cells and edges
 
-# The cells that can be judged, each as {name origin width height rows data}, and the
+# The cells that can be judged, each as {name origin width height rows shapes}, and the
 # not_run lines of the others.
-proc audit::check::abutment::cells {tables settings row dbu} {
+proc audit::check::abutment::cells {tables settings supplies row dbu} {
     lassign [inputs::judged $tables] judged
     set cells {}
     set not_run {}
@@ -579,6 +643,17 @@ proc audit::check::abutment::cells {tables settings row dbu} {
                 whole number of [audit::geom::to_um $row $dbu] um rows, so its edges are not judged"
             continue
         }
+
+        # Some of the kit's two-row cells draw a boundary one row high and an areaid_sc two
+        # rows high. Either way half the cell would be judged as standing outside it.
+        set marked [inputs::layer $cell $data areaid_sc]
+        if {$source eq "boundary" && [llength $marked] && $marked ne [list $outline]} {
+            lappend not_run "$cell: its boundary\
+                ([join [audit::geom::rect_um $outline $dbu] { }]) and its areaid_sc\
+                ([join [audit::geom::rect_um [audit::geom::bbox $marked] $dbu] { }]) differ, so\
+                its outline is in doubt and its edges are not judged"
+            continue
+        }
         set oblique [inputs::part $cell $data oblique]
         dict for {name group} $settings {
             foreach layer [dict get $group layers] {
@@ -588,8 +663,9 @@ proc audit::check::abutment::cells {tables settings row dbu} {
                 }
             }
         }
-        lappend cells [list $cell [list $x0 $y0] [expr {$x1 - $x0}] $height \
-            [expr {$height / $row}] $data]
+        set origin [list $x0 $y0]
+        lappend cells [list $cell $origin [expr {$x1 - $x0}] $height [expr {$height / $row}] \
+            [group_shapes $cell $data $settings $supplies $origin]]
     }
     list $cells $not_run
 }
@@ -602,12 +678,11 @@ proc audit::check::abutment::reaches {cells settings} {
     dict for {name group} $settings {
         set reach 0
         foreach record $cells {
-            lassign $record cell origin width height rows data
-            lassign $origin ox
-            foreach layer [dict get $group layers] {
-                foreach rect [inputs::layer $cell $data $layer] {
+            lassign $record cell origin width height rows shapes
+            foreach rects [dict get $shapes $name layers] {
+                foreach rect $rects {
                     lassign $rect x0 y0 x1
-                    set reach [expr {max($reach, $ox - $x0, $x1 - $ox - $width)}]
+                    set reach [expr {max($reach, -$x0, $x1 - $width)}]
                 }
             }
         }
@@ -618,11 +693,11 @@ proc audit::check::abutment::reaches {cells settings} {
 
 # Edges of the cells, each {cell side rows height profiles}, with profiles one piece list a
 # group, in settings' order.
-proc audit::check::abutment::edges {cells settings reaches supplies} {
+proc audit::check::abutment::edges {cells settings reaches} {
     set far [expr {1 << 40}]
     set edges {}
     foreach record $cells {
-        lassign $record cell origin width height rows data
+        lassign $record cell origin width height rows shapes
         foreach side {left right} {
             set profiles {}
             dict for {name group} $settings {
@@ -632,8 +707,8 @@ proc audit::check::abutment::edges {cells settings reaches supplies} {
                 } else {
                     set window [list [expr {$width - $depth}] -$far $far $far]
                 }
-                set shapes [window_shapes $cell $data $group $supplies $origin $window]
-                lappend profiles [edge_pieces $shapes $side $width $group]
+                set by_net [window_shapes [dict get $shapes $name] $window]
+                lappend profiles [edge_pieces $by_net $side $width $group]
             }
             lappend edges [list $cell $side $rows $height $profiles]
         }
@@ -646,12 +721,12 @@ proc audit::check::abutment::edges {cells settings reaches supplies} {
 # Plain pieces of each keep-out group keep half the space rule from the top and the
 # bottom edge, except those on the net of the rail that crosses that edge. Returns the
 # findings and the count of checks.
-proc audit::check::abutment::top_bottom {cells settings supplies dbu} {
+proc audit::check::abutment::top_bottom {cells settings dbu} {
     set far [expr {1 << 40}]
     set findings {}
     set checks 0
     foreach record $cells {
-        lassign $record cell origin width height rows data
+        lassign $record cell origin width height rows shapes
         lassign $origin ox oy
         foreach side {top bottom} {
             # the rail's net at this edge
@@ -666,11 +741,11 @@ proc audit::check::abutment::top_bottom {cells settings supplies dbu} {
                 } else {
                     set window [list -$far -$far $far $reach]
                 }
-                dict for {net shapes} [window_shapes $cell $data $group $supplies $origin $window] {
+                dict for {net rects} [window_shapes [dict get $shapes $name] $window] {
                     if {$net eq ""} {
                         continue
                     }
-                    foreach rect $shapes {
+                    foreach rect $rects {
                         lassign $rect x0 y0 x1 y1
                         set at [expr {$side eq "top" ? $height : 0}]
                         if {$y0 <= $at && $y1 >= $at && ($x0 <= 0 || $x1 >= $width)} {
@@ -693,11 +768,11 @@ proc audit::check::abutment::top_bottom {cells settings supplies dbu} {
                     set window [list -$far -$far $far $half]
                 }
                 set worst {}
-                dict for {net shapes} [window_shapes $cell $data $group $supplies $origin $window] {
+                dict for {net rects} [window_shapes [dict get $shapes $name] $window] {
                     if {$net ne "" && [dict exists $rail $net]} {
                         continue
                     }
-                    foreach rect $shapes {
+                    foreach rect $rects {
                         lassign $rect x0 y0 x1 y1
                         set distance [expr {$side eq "top" ? $height - $y1 : $y0}]
                         if {$worst eq "" || $distance < [lindex $worst 0]} {
@@ -1000,7 +1075,7 @@ proc audit::check::abutment::setup {library tables} {
     set row [inputs::length $library row_height $dbu]
     set settings [settings $library $dbu]
     set supplies [supplies $library]
-    lassign [cells $tables $settings $row $dbu] cells not_run
+    lassign [cells $tables $settings $supplies $row $dbu] cells not_run
     list $dbu $row $settings $supplies $cells $not_run
 }
 
@@ -1008,12 +1083,12 @@ proc audit::check::abutment::judge {library tables} {
     set start [clock milliseconds]
     lassign [setup $library $tables] dbu row settings supplies cells not_run
     set reaches [reaches $cells $settings]
-    set edges [edges $cells $settings $reaches $supplies]
+    set edges [edges $cells $settings $reaches]
     set all {}
     for {set index 0} {$index < [llength $edges]} {incr index} {
         lappend all $index
     }
-    lassign [top_bottom $cells $settings $supplies $dbu] top_findings top_checks
+    lassign [top_bottom $cells $settings $dbu] top_findings top_checks
     set result [verdicts $edges $all $all $settings $row $cells $dbu $start]
     dict set result findings [concat $top_findings [dict get $result findings]]
     dict set result junctions top_bottom_checks $top_checks
@@ -1056,9 +1131,8 @@ proc audit::check::abutment::judge_across {libraryA tablesA libraryB tablesB} {
         }
         dict set names $name 1
     }
-    set supplies [lsort -unique [concat $supplies $supplies_b]]
     set reaches [reaches [concat $cells $cells_b] $settings]
-    set edges [edges [concat $cells $cells_b] $settings $reaches $supplies]
+    set edges [edges [concat $cells $cells_b] $settings $reaches]
     set first [expr {2 * [llength $cells]}]
     set a {}
     set b {}
