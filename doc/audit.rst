@@ -7,8 +7,9 @@ architecture. It gates our own library, ``edra``, and reports on the kit's
 sky130_fd_sc_hd without gating it. It checks the placement grid, the wells and implants,
 the taps, the LEF abstracts against the GDS, and whether every signal pin can be reached
 from the routing tracks wherever the cell is placed, with OpenROAD's own pin access as a
-second opinion. Abutment and the electrical checks come in later parts and stand in
-``signoff/pending`` until then (``audit:abutment``, ``audit:electrical``).
+second opinion, and whether every pair of cells can stand side by side and row over row.
+The electrical checks come in a later part and stand in ``signoff/pending`` until then
+(``audit:electrical``).
 
 Running it
 ----------
@@ -38,6 +39,9 @@ The run reads the views once, judges every cell and writes four files into the f
    * - ``tracks.tsv``
      - The tracks check's count for every signal pin at every placement, with the tracks
        that reach it, which the second opinion reads
+   * - ``abutment.tsv``
+     - The abutment check's counts, its failing junctions and a draw of clean ones, which
+       the second method builds as real pairs
    * - ``markers.lyrdb``
      - KLayout's marker database, one category per check, over the library's GDS (for
        edra the run also writes ``library.gds``, its cells in one file), and for the
@@ -100,6 +104,9 @@ connections between layers from ``audit/libraries/sky130_layers.tcl``.
    * - ``wells``
      - for nwell, psdm and nsdm the y range in a row and the overhang past the cell's
        sides
+   * - ``abutment``
+     - the layer groups of the abutment check, each with its layers, its space rule, a
+       width rule for groups that reach the edges, and whether it is a frame or has rails
    * - ``supplies``, ``tap_cells``
      - the supply pins, and for each tap cell the nets of its n and p taps and its own
        implant bands
@@ -223,6 +230,11 @@ the cells that took their outline from areaid_sc or LEF.
    * - tracks
      - ``pin P``, measured as ``COUNT at site S FLIP``
      - at least ``pin_access limit`` access points at the pin's worst placement
+   * - abutment
+     - ``GROUP RULE FLIP | B ORIENT`` with ``row K`` for a row offset, and
+       ``top GROUP RULE`` or ``bottom GROUP RULE``
+     - the space rule between two cells' shapes, the width rule where frames join, and
+       half the space rule from the top and bottom edges
 
 The wells check names a fault by the side it meets. It walks inward through the missing
 part of the layer and outward through the part outside the expected band, gives each piece
@@ -319,6 +331,52 @@ points, so the script reads the block's flat list and then clears one instance's
 time to see which points go with it. It works in the OpenROAD on this machine and is not
 a documented interface.
 
+Abutment
+--------
+
+Each layer group keeps its shapes at least half its space rule from a cell's left and
+right edges. Two cells that both keep it are clean side by side in any flip, so the check
+looks at each edge once and builds a junction only where an edge breaks the keep-out or
+the frames of the two edges differ. Frame groups (nwell, psdm, nsdm, npc, hvtp and lvtn)
+and the rails of li1 and met1 are meant to reach the edge and merge with the neighbour's.
+An edge keeps a frame when its frame shapes run as straight bands from the edge to the
+space rule.
+
+A junction puts cell A's edge that faces right (its right edge in R0, its left in MY)
+against B's edge that faces left, at every row offset where the two cells overlap, B
+mirrored in y on odd offsets. A pair check measures the Euclidean space between A's shapes
+and B's, a notch where the two merge, a merge of two nets as a space of 0, and for frames
+the neck where the two cells' bands overlap only in part. Junctions whose edges have equal
+profiles in every group form one class, and the report lists the failing ones by class.
+
+At the top and bottom edges every shape of a keep-out group keeps half its space rule,
+except shapes on the net of the rail that crosses that edge. That covers every cell of the
+next row at any offset. Frame groups are not judged there, since the wells check places
+nwell, psdm and nsdm.
+
+``abutment.tsv`` is tab-separated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Line
+     - Holds
+   * - ``abutment 1 dbu 0.001``
+     - the format's version and the database unit
+   * - ``total``
+     - junctions covered, edge checks, pair checks and the check's time in ms
+   * - ``junction``
+     - ``fail`` or ``clean``, the failing class (``-`` for clean), the left cell and its
+       flip (R0 or MY), the right cell and its orientation (R0, MY, MX or R180), the row
+       offset, and for a failing junction its group, rule and space in um (``-`` for clean)
+   * - ``end N``
+     - the count of the lines before it
+
+Every failing junction has one line a failing group. The clean lines are a draw with a
+fixed seed of max(50, 400 - failing classes) junctions, or every clean one when there are
+fewer.
+
 Damaged copies
 --------------
 
@@ -365,7 +423,12 @@ Limits
 * Diffusion and taps of a placed instance are split by the master's own nwell, not by
   the block's merged wells.
 * The tracks check sees the cell alone. A neighbour's met1 at the cell's edge belongs to
-  the abutment check, which is not built yet.
+  the abutment check.
+* The abutment check judges two cells at a time. A cell narrower than a rule sees only its
+  two neighbours, not the cells beyond them.
+* A cell whose boundary and areaid_sc differ is not judged for abutment, because its
+  outline is in doubt. hd's seven isowell level shifters draw a boundary one row high on
+  a cell two rows high, which grid reports.
 * Pin access counts the LEF pin shape only. li1 of the pin's net outside the LEF pin is
   lefgds's concern.
 * Each pin's access is counted alone. Two pins whose only points share a horizontal track
