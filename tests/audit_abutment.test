@@ -399,4 +399,36 @@ test audit-abutment-returns "the entry takes the junction counts beside the find
         [dict get $results abutment junctions junctions]
 } -result {0 1 4}
 
+# rules
+
+# Every space and width rule of a group is the kit's KLayout deck's, by name, value and
+# text. The deck writes licon.2's name without a space before its colon.
+test audit-abutment-rules-deck "each rule of the abutment groups is the kit's KLayout deck's" -body {
+    set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set result {}
+    dict for {group setting} [dict get $library abutment] {
+        foreach key {space width} {
+            if {![dict exists $setting $key]} {
+                continue
+            }
+            set name [dict get $setting $key]
+            set pattern "\\.output\\(\"[string map {. \\.} $name]\", \"$name ?: (\[^\"\]*)\"\\)"
+            if {![regexp $pattern $text -> words]} {
+                lappend result "$name not in the deck"
+                continue
+            }
+            set value 0
+            regexp {: ([0-9.]+)um$} $words -> value
+            set rule [dict get $library rules $name]
+            if {$value != [dict get $rule value] || ![string match "*[dict get $rule what]*" $words]} {
+                lappend result "$name: '$words' against [dict get $rule value] '[dict get $rule what]'"
+            }
+        }
+    }
+    list [dict size [dict get $library abutment]] $result
+} -result {20 {}}
+
 cleanupTests
