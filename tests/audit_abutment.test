@@ -93,15 +93,30 @@ set single [tables case_inv [cell $library 3]]
 # clean cells
 
 test audit-abutment-clean "a clean cell abuts itself with no finding and no pair check" -body {
-    list [items $single] [counts $single junctions edges edge_checks breaking pair_checks]
-} -result {{} {4 2 2 0 0}}
+    list [items $single] [counts $single junctions edges breaking pair_checks]
+} -result {{} {4 2 0 0}}
 
-# Junctions are every ordered pair of edges, (2n)^2 for n one-row cells, and each edge is
-# checked once.
-test audit-abutment-counts "three clean cells cover 36 junctions with 6 edge checks and no pair check" -body {
-    set three [tables case_a [cell $library 2] case_b [cell $library 3] case_c [cell $library 5]]
-    list [items $three] [counts $three junctions edges edge_checks breaking pair_checks]
-} -result {{} {36 6 6 0 0}}
+# Junctions are every ordered pair of edges, (2n)^2 for n one-row cells. The cells are at
+# least three sites wide, since a narrower one breaks nwell's keep-out (see
+# audit-abutment-narrow).
+set three [tables case_a [cell $library 3] case_b [cell $library 4] case_c [cell $library 5]]
+
+test audit-abutment-counts "three clean cells cover 36 junctions with no pair check" -body {
+    list [items $three] [counts $three junctions edges breaking pair_checks]
+} -result {{} {36 6 0 0}}
+
+# Two sites and the overhang are 1.15 um, short of nwell.2a's 1.27 um, so the band ends
+# inside the strip the edge check looks at. Both edges break, and the pair checks that
+# follow find the bands straight.
+test audit-abutment-narrow "a clean cell two sites wide breaks nwell's keep-out and gives no finding" -body {
+    set tables [tables case_narrow [cell $library 2]]
+    list [items $tables] [counts $tables breaking]
+} -result {{} 2}
+
+# The plan counts the cost as one edge check an edge, 874 for sky130_fd_sc_hd.
+test audit-abutment-edge-checks "three clean cells take 6 edge checks" -body {
+    counts $three edge_checks
+} -result 6
 
 # keep-out at the side edges
 
@@ -139,8 +154,8 @@ test audit-abutment-half-exact "li1 exactly half li.3 from the edge breaks nothi
 # and R0 | R0, so three pair checks run, and only MY | R0 has the shape on both sides.
 test audit-abutment-pair-checks "one breaking edge of one cell runs three pair checks" -body {
     set tables [tables case_li1 [near [cell $library 3] left li1 80 1000 1500]]
-    counts $tables edges edge_checks breaking pair_checks
-} -result {2 2 1 3}
+    counts $tables edges breaking pair_checks
+} -result {2 1 3}
 
 # frame notch
 
@@ -354,8 +369,8 @@ test audit-abutment-key-missing "a description without abutment stops the check"
 } -result {1 1}
 
 test audit-abutment-rule-unknown "a group naming a rule the rules lack stops the check" -body {
-    refused [described abutment li1 space li.99] $single {li1 li.99}
-} -result {1 1 1}
+    refused [described abutment li1 space li.99] $single li.99
+} -result {1 1}
 
 test audit-abutment-rule-missing "a rule of a group missing from the rules stops the check" -body {
     refused [undescribed rules poly.2] $single poly.2
