@@ -39,13 +39,15 @@ proc right_li1 {depth {y0 1000} {y1 1400}} {
 
 test abutment-core-clean "a cell of rails alone is clean against itself in every flip" -body {
     list [items [tables plain [cell 1440]]] [counts [tables plain [cell 1440]]]
-} -result {{} {junctions 4 edges 2 edge_checks 40 breaking 0 classes 0 failing 0}}
+} -result {{} {junctions 4 edges 2 edge_checks 2 breaking 0 classes 0 failing 0}}
 
-# A one-row and a two-row cell: 4 junctions of the one-row pair, 2 offsets of 4 in each
-# order of the mixed pair, and 3 offsets of 4 for the two-row pair.
-test abutment-core-rows "a two-row cell is judged at every offset where it overlaps" -body {
+# A one-row and a two-row cell: 4 junctions of the one-row pair, and 2 placements of 4
+# for each order of the mixed pair and for the two-row pair. The two-row cell stands
+# unflipped and mirrored at offset 0 beside the other, and the one-row cell, left of the
+# two-row one, also mirrored one row up.
+test abutment-core-rows "a two-row cell is judged in every placement its rails allow" -body {
     dict get [counts [tables one [cell 1440] two [cell 1440 2]]] junctions
-} -result 32
+} -result 28
 
 # keep-out at the side
 
@@ -170,7 +172,7 @@ test abutment-core-tsv "abutment.tsv has its header, counts, junction lines and 
     close $handle
     list [lindex $lines 0] [lrange [split [lindex $lines 1] \t] 0 3] [lindex $lines 2] \
         [llength $lines] [lindex $lines end]
-} -result [list "abutment 1 dbu 0.001" {total 4 40 3} \
+} -result [list "abutment 1 dbu 0.001" {total 4 2 3} \
     "junction\tfail\t1\tnear\tR0\tnear\tMY\t0\tli1\tli.3\t0.160" 7 "end 6"]
 
 # rules against the kit's KLayout deck

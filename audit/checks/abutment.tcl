@@ -370,12 +370,11 @@ proc audit::check::abutment::edge_check {pieces space} {
 
 # pair checks
 
-# B's pieces in the junction's frame when B stands k rows up from A, flipped in y when k
-# is odd, as rows alternate.
-proc audit::check::abutment::lift {pieces height k row} {
+# B's pieces in the junction's frame when B stands k rows up from A, flipped in y or not.
+proc audit::check::abutment::lift {pieces height k flip row} {
     set shift [expr {$k * $row}]
     set result {}
-    if {$k % 2} {
+    if {$flip} {
         foreach piece $pieces {
             lassign $piece d0 d1 y0 y1 frame net
             lappend result [list $d0 $d1 [expr {$height - $y1 + $shift}] \
@@ -390,9 +389,9 @@ proc audit::check::abutment::lift {pieces height k row} {
     return $result
 }
 
-proc audit::check::abutment::lift_intervals {intervals height k row} {
+proc audit::check::abutment::lift_intervals {intervals height k flip row} {
     set shift [expr {$k * $row}]
-    if {$k % 2} {
+    if {$flip} {
         set result {}
         foreach interval [lreverse $intervals] {
             lassign $interval low high
@@ -623,35 +622,37 @@ proc audit::check::abutment::cells {tables settings supplies row dbu} {
     lassign [inputs::judged $tables] judged
     set cells {}
     set not_run {}
+    set placed_by_area {}
     foreach cell $judged {
         set data [dict get $tables cells $cell]
         if {![inputs::flag $cell $data gds]} {
             lappend not_run "$cell: no GDS, so its edges are not judged"
             continue
         }
-        lassign [inputs::outline $cell $data] outline why source
-        if {$why ne ""} {
-            set measured [expr {$why eq "none" ? "none" : "$why on $source"}]
-            lappend not_run "$cell: its GDS outline is not one rectangle ($measured), so its\
-                edges are not judged"
-            continue
+        # Cells stand in a row by their areaid_sc, the standard-cell area that the kit draws
+        # to the LEF macro's size, and by their boundary only where they have none. The
+        # kit's isowell level shifters draw a boundary one row high in a two-row areaid_sc.
+        set marked [inputs::layer $cell $data areaid_sc]
+        if {[llength $marked] == 1 && ![dict exists [inputs::part $cell $data oblique] areaid_sc]} {
+            set outline [lindex $marked 0]
+            lassign [inputs::outline $cell $data] boundary why source
+            if {$source eq "boundary" && $why eq "" && $boundary ne $outline} {
+                lappend placed_by_area $cell
+            }
+        } else {
+            lassign [inputs::outline $cell $data] outline why source
+            if {$why ne ""} {
+                set measured [expr {$why eq "none" ? "none" : "$why on $source"}]
+                lappend not_run "$cell: its GDS outline is not one rectangle ($measured), so its\
+                    edges are not judged"
+                continue
+            }
         }
         lassign $outline x0 y0 x1 y1
         set height [expr {$y1 - $y0}]
         if {$height % $row} {
             lappend not_run "$cell: its height of [audit::geom::to_um $height $dbu] um is not a\
                 whole number of [audit::geom::to_um $row $dbu] um rows, so its edges are not judged"
-            continue
-        }
-
-        # Some of the kit's two-row cells draw a boundary one row high and an areaid_sc two
-        # rows high. Either way half the cell would be judged as standing outside it.
-        set marked [inputs::layer $cell $data areaid_sc]
-        if {$source eq "boundary" && [llength $marked] && $marked ne [list $outline]} {
-            lappend not_run "$cell: its boundary\
-                ([join [audit::geom::rect_um $outline $dbu] { }]) and its areaid_sc\
-                ([join [audit::geom::rect_um [audit::geom::bbox $marked] $dbu] { }]) differ, so\
-                its outline is in doubt and its edges are not judged"
             continue
         }
         set oblique [inputs::part $cell $data oblique]
@@ -667,7 +668,7 @@ proc audit::check::abutment::cells {tables settings supplies row dbu} {
         lappend cells [list $cell $origin [expr {$x1 - $x0}] $height [expr {$height / $row}] \
             [group_shapes $cell $data $settings $supplies $origin]]
     }
-    list $cells $not_run
+    list $cells $not_run $placed_by_area
 }
 
 # How far the shapes of each group reach past a cell's left or right edge, the most of
@@ -853,7 +854,8 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
     dict for {rows_a on_left} [dict get $by_rows lefts] {
         dict for {rows_b on_right} [dict get $by_rows rights] {
             set height_b [expr {$rows_b * $row}]
-            for {set k [expr {1 - $rows_b}]} {$k < $rows_a} {incr k} {
+            foreach placement [placements $rows_a $rows_b] {
+                lassign $placement k flip
                 incr count [expr {[llength $on_left] * [llength $on_right]}]
                 set low [expr {max(0, $k * $row)}]
                 set high [expr {min($rows_a * $row, ($k + $rows_b) * $row)}]
@@ -888,7 +890,7 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
                         if {$breaks} {
                             lappend right_breaking $id
                         } else {
-                            set intervals [lift_intervals $intervals $height_b $k $row]
+                            set intervals [lift_intervals $intervals $height_b $k $flip $row]
                             dict lappend right_frames [clip_intervals $intervals $low $high] $id
                         }
                     }
@@ -921,8 +923,8 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
                     foreach {a b} $pairs {
                         incr checks
                         set pieces_b [lindex [dict get $profiles $b] 0]
-                        if {$k != 0} {
-                            set pieces_b [lift $pieces_b $height_b $k $row]
+                        if {$k != 0 || $flip} {
+                            set pieces_b [lift $pieces_b $height_b $k $flip $row]
                         }
                         set found [pair [lindex [dict get $profiles $a] 0] $pieces_b $group]
                         if {$found eq ""} {
@@ -930,7 +932,7 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
                         }
                         foreach left [dict get $left_edges $a] {
                             foreach right [dict get $right_edges $b] {
-                                dict set failing [list $left $right $k] $name $found
+                                dict set failing [list $left $right $k $flip] $name $found
                             }
                         }
                     }
@@ -944,11 +946,11 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
 
 # findings, classes and the rows of abutment.tsv
 
-proc audit::check::abutment::orient {side k} {
+proc audit::check::abutment::orient {side flip} {
     if {$side eq "left"} {
-        return [expr {$k % 2 ? "MX" : "R0"}]
+        return [expr {$flip ? "MX" : "R0"}]
     }
-    expr {$k % 2 ? "R180" : "MY"}
+    expr {$flip ? "R180" : "MY"}
 }
 
 # A junction box in A's own coordinates: A's right edge faces right in R0, its left edge
@@ -967,6 +969,7 @@ proc audit::check::abutment::own_box {box side width origin} {
 # numbered from 1 in the order of the junctions, by left edge, right edge and offset.
 proc audit::check::abutment::failures {failing edges classes settings origins widths dbu} {
     set keys [dict keys $failing]
+    set keys [lsort -integer -index 3 $keys]
     set keys [lsort -integer -index 2 $keys]
     set keys [lsort -integer -index 1 $keys]
     set keys [lsort -integer -index 0 $keys]
@@ -975,8 +978,8 @@ proc audit::check::abutment::failures {failing edges classes settings origins wi
     set rows {}
     set members {}
     foreach key $keys {
-        lassign $key left right k
-        set class_key [list [lindex $classes $left] [lindex $classes $right] $k]
+        lassign $key left right k mirrored
+        set class_key [list [lindex $classes $left] [lindex $classes $right] $k $mirrored]
         if {![dict exists $numbers $class_key]} {
             dict set numbers $class_key [expr {[dict size $numbers] + 1}]
         }
@@ -984,7 +987,7 @@ proc audit::check::abutment::failures {failing edges classes settings origins wi
         lassign [lindex $edges $left] cell_a side_a
         lassign [lindex $edges $right] cell_b side_b
         set flip [expr {$side_a eq "right" ? "R0" : "MY"}]
-        set orient [orient $side_b $k]
+        set orient [orient $side_b $mirrored]
         set item_tail "$flip | $cell_b $orient"
         if {$k != 0} {
             append item_tail " row $k"
@@ -1012,7 +1015,7 @@ proc audit::check::abutment::failures {failing edges classes settings origins wi
 
 # A draw of clean junctions with a fixed seed, so that the second method builds the same
 # pairs every run: max(50, 400 - failing classes) of them, or all when there are fewer.
-# A pair of edges is drawn at random and then one of its row offsets.
+# A pair of edges is drawn at random and then one of its placements in rows.
 proc audit::check::abutment::clean_draw {edges lefts rights failing total class_count} {
     variable sample_seed
     set target [expr {max(50, 400 - $class_count)}]
@@ -1022,8 +1025,8 @@ proc audit::check::abutment::clean_draw {edges lefts rights failing total class_
     if {$clean <= $target} {
         foreach left $lefts {
             foreach right $rights {
-                foreach k [offsets $edges $left $right] {
-                    set key [list $left $right $k]
+                foreach placement [placements [lindex $edges $left 2] [lindex $edges $right 2]] {
+                    set key [list $left $right {*}$placement]
                     if {![dict exists $failing $key]} {
                         dict set picked $key 1
                     }
@@ -1039,31 +1042,37 @@ proc audit::check::abutment::clean_draw {edges lefts rights failing total class_
             set left [lindex $lefts [expr {($state >> 8) % $count_l}]]
             set state [expr {($state * 1103515245 + 12345) % 2147483648}]
             set right [lindex $rights [expr {($state >> 8) % $count_r}]]
-            set choices [offsets $edges $left $right]
+            set choices [placements [lindex $edges $left 2] [lindex $edges $right 2]]
             set state [expr {($state * 1103515245 + 12345) % 2147483648}]
-            set k [lindex $choices [expr {($state >> 8) % [llength $choices]}]]
-            set key [list $left $right $k]
+            set key [list $left $right {*}[lindex $choices [expr {($state >> 8) % [llength $choices]}]]]
             if {![dict exists $failing $key]} {
                 dict set picked $key 1
             }
         }
     }
     foreach key [dict keys $picked] {
-        lassign $key left right k
+        lassign $key left right k flip
         lassign [lindex $edges $left] cell_a side_a
         lassign [lindex $edges $right] cell_b side_b
         lappend rows [list junction clean - $cell_a [expr {$side_a eq "right" ? "R0" : "MY"}] \
-            $cell_b [orient $side_b $k] $k - - -]
+            $cell_b [orient $side_b $flip] $k - - -]
     }
     return $rows
 }
 
-proc audit::check::abutment::offsets {edges left right} {
-    set rows_a [lindex $edges $left 2]
-    set rows_b [lindex $edges $right 2]
+# Where B can stand beside A, which stands in its own rows unflipped, as {k flip}: k rows
+# up wherever the two overlap. Rows alternate from a ground rail at row 0, so B stands
+# unflipped at even k, and flipped in y where its top rail, ground for an even number of
+# rows, meets the row line k. A two-row cell thus stands only at even k, both ways.
+proc audit::check::abutment::placements {rows_a rows_b} {
     set result {}
     for {set k [expr {1 - $rows_b}]} {$k < $rows_a} {incr k} {
-        lappend result $k
+        if {$k % 2 == 0} {
+            lappend result [list $k 0]
+        }
+        if {($k - $rows_b) % 2 == 0} {
+            lappend result [list $k 1]
+        }
     }
     return $result
 }
@@ -1075,13 +1084,13 @@ proc audit::check::abutment::setup {library tables} {
     set row [inputs::length $library row_height $dbu]
     set settings [settings $library $dbu]
     set supplies [supplies $library]
-    lassign [cells $tables $settings $supplies $row $dbu] cells not_run
-    list $dbu $row $settings $supplies $cells $not_run
+    lassign [cells $tables $settings $supplies $row $dbu] cells not_run placed_by_area
+    list $dbu $row $settings $supplies $cells $not_run $placed_by_area
 }
 
 proc audit::check::abutment::judge {library tables} {
     set start [clock milliseconds]
-    lassign [setup $library $tables] dbu row settings supplies cells not_run
+    lassign [setup $library $tables] dbu row settings supplies cells not_run placed_by_area
     set reaches [reaches $cells $settings]
     set edges [edges $cells $settings $reaches]
     set all {}
@@ -1097,6 +1106,10 @@ proc audit::check::abutment::judge {library tables} {
         whose top and bottom edges keeps every plain piece of a keep-out group half the space\
         rule away, except pieces on the net of the rail that crosses that edge\
         ($top_checks checks of an edge and group)."]]
+    if {[llength $placed_by_area]} {
+        dict lappend result ran "placed by their areaid_sc, which differs from their boundary:\
+            [join [lsort $placed_by_area] {, }]"
+    }
     set frames {}
     dict for {name group} $settings {
         if {[dict get $group frame]} {
@@ -1188,12 +1201,12 @@ proc audit::check::abutment::verdicts {edges lefts rights settings row cells dbu
             }
         }
     }
-    set edge_checks [expr {[llength $edges] * [dict size $settings]}]
-    set ran [list "[llength $edges] edges checked against the keep-out of each of\
-        [dict size $settings] layer groups ($edge_checks edge checks), $breaking of them\
-        breaking at least one." "$count junctions covered, every ordered pair of edges at\
-        every row offset where the two cells overlap, with $checks pair checks where an\
-        edge breaks a keep-out or the two frames differ at the edge." "[dict size $failing]\
+    set edge_checks [llength $edges]
+    set ran [list "$edge_checks edge checks, each edge once against the keep-outs of all\
+        [dict size $settings] layer groups, $breaking edges breaking at least one." "$count\
+        junctions covered, every ordered pair of edges in every placement in rows where the two\
+        cells overlap, with $checks pair checks of a group where an edge breaks its keep-out or\
+        the two frames differ at the edge." "[dict size $failing]\
         failing junctions in $class_count classes of equal edge profiles."]
     dict create findings $findings ran $ran not_run {} \
         junctions [dict create dbu $dbu junctions $count edges [llength $edges] edge_checks $edge_checks \
