@@ -207,3 +207,30 @@ test abutment-core-rules-deck "each abutment rule is the kit's KLayout deck's, v
 } -result {}
 
 cleanupTests
+
+# outlines
+
+# A two-row cell drawn like the kit's isowell level shifters: its boundary covers the
+# lower row only, and its areaid_sc and LEF macro both rows.
+proc isowell {macro} {
+    set cell [cell 1440 2]
+    dict set cell layers boundary {{0 0 1440 3330}}
+    dict set cell layers areaid_sc {{0 0 1440 6660}}
+    dict set cell lef 1
+    dict set cell lefoutline $macro
+    return $cell
+}
+
+# Judged on two rows it gives the 28 junctions of abutment-core-rows, on one row 16.
+test abutment-core-outline-area "a boundary one row high inside a two-row areaid_sc and macro stands by the two rows" -body {
+    set result [audit::check::abutment $library [tables one [cell 1440] level [isowell {0 0 1440 6660}]]]
+    list [dict get $result junctions junctions] [items_of $result] \
+        [lsearch -inline -glob [dict get $result ran] "placed by their areaid_sc*"]
+} -result {28 {} {placed by their areaid_sc and LEF macro, which differ from their boundary: level}}
+
+test abutment-core-outline-doubt "a boundary, areaid_sc and macro that all differ leave the cell unjudged" -body {
+    set result [audit::check::abutment $library [tables one [cell 1440] level [isowell {0 0 1920 3330}]]]
+    list [dict get $result junctions junctions] \
+        [string match "level: its boundary (0.000 0.000 1.440 3.330), its areaid_sc (0.000 0.000 1.440 6.660) and its LEF macro differ*" \
+            [lsearch -inline -glob [dict get $result not_run] "level:*"]]
+} -result {4 1}

@@ -629,22 +629,32 @@ proc audit::check::abutment::cells {tables settings supplies row dbu} {
             lappend not_run "$cell: no GDS, so its edges are not judged"
             continue
         }
-        # Cells stand in a row by their areaid_sc, the standard-cell area that the kit draws
-        # to the LEF macro's size, and by their boundary only where they have none. The
-        # kit's isowell level shifters draw a boundary one row high in a two-row areaid_sc.
+        lassign [inputs::outline $cell $data] outline why source
+        if {$why ne ""} {
+            set measured [expr {$why eq "none" ? "none" : "$why on $source"}]
+            lappend not_run "$cell: its GDS outline is not one rectangle ($measured), so its\
+                edges are not judged"
+            continue
+        }
+
+        # A placer stands a cell by its LEF macro. The kit's isowell level shifters draw a
+        # boundary one row high inside an areaid_sc two rows high, as their macros are, so
+        # where the two differ the one that agrees with the macro is the outline.
         set marked [inputs::layer $cell $data areaid_sc]
-        if {[llength $marked] == 1 && ![dict exists [inputs::part $cell $data oblique] areaid_sc]} {
-            set outline [lindex $marked 0]
-            lassign [inputs::outline $cell $data] boundary why source
-            if {$source eq "boundary" && $why eq "" && $boundary ne $outline} {
-                lappend placed_by_area $cell
+        if {$source eq "boundary" && [llength $marked] == 1 && $marked ne [list $outline]} {
+            set macro {}
+            if {[dict exists $data lefoutline]} {
+                set macro [lindex [inputs::shapes "cell $cell LEF outline" \
+                    [list [dict get $data lefoutline]]] 0]
             }
-        } else {
-            lassign [inputs::outline $cell $data] outline why source
-            if {$why ne ""} {
-                set measured [expr {$why eq "none" ? "none" : "$why on $source"}]
-                lappend not_run "$cell: its GDS outline is not one rectangle ($measured), so its\
-                    edges are not judged"
+            if {$macro eq [lindex $marked 0]} {
+                set outline $macro
+                lappend placed_by_area $cell
+            } elseif {$macro ne $outline} {
+                lappend not_run "$cell: its boundary\
+                    ([join [audit::geom::rect_um $outline $dbu] { }]), its areaid_sc\
+                    ([join [audit::geom::rect_um [lindex $marked 0] $dbu] { }]) and its LEF\
+                    macro differ, so its outline is in doubt and its edges are not judged"
                 continue
             }
         }
@@ -1107,7 +1117,8 @@ proc audit::check::abutment::judge {library tables} {
         rule away, except pieces on the net of the rail that crosses that edge\
         ($top_checks checks of an edge and group)."]]
     if {[llength $placed_by_area]} {
-        dict lappend result ran "placed by their areaid_sc, which differs from their boundary:\
+        dict lappend result ran "placed by their areaid_sc and LEF macro, which differ from\
+            their boundary:\
             [join [lsort $placed_by_area] {, }]"
     }
     set frames {}
