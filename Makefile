@@ -12,7 +12,7 @@ timed = start=$$(date +%s); $(1); status=$$?; \
 	echo "stage $(2): $$(( $$(date +%s) - start )) s"
 
 .PHONY: all cells views extract lib datasheet block odb-check block-sta block-tb block-extract audit audit-edra \
-	audit-hd audit-access test signoff check clean
+	audit-hd audit-access audit-pairs test signoff check clean
 
 all: cells
 
@@ -110,7 +110,7 @@ block-extract:
 # The audit of our library, whose findings gate, and of the kit's hd library, whose
 # findings are reported only. Neither rebuilds what it reads, so a damaged copy of a
 # built view stays damaged for the audit.
-audit: audit-edra audit-hd audit-access
+audit: audit-edra audit-hd audit-access audit-pairs
 
 audit-edra:
 	@$(call timed,$(TCLSH) audit/edra.tcl audit/libraries/edra.tcl build/audit/edra,audit-edra); \
@@ -131,6 +131,16 @@ audit-access: audit-edra audit-hd
 			ACCESS_THREADS=$(ACCESS_THREADS) $(TCLSH) audit/access.tcl audit/libraries/$$library.tcl \
 				build/audit/$$library; code=$$?; [ $$code -gt $$worst ] && worst=$$code; \
 		done; (exit $$worst),audit-access); \
+	exit $$status
+
+# The kit's KLayout deck on real abutted pairs as a second method for the abutment check
+# of both audits, which it follows, one deck thread each
+audit-pairs: audit-edra audit-hd
+	@$(call timed,worst=0; \
+		for library in edra sky130_fd_sc_hd; do \
+			$(TCLSH) audit/pairs.tcl audit/libraries/$$library.tcl build/audit/$$library; \
+			code=$$?; [ $$code -gt $$worst ] && worst=$$code; \
+		done; (exit $$worst),audit-pairs); \
 	exit $$status
 
 # test files side by side, TEST_WORKERS at once (nproc by default)

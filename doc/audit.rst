@@ -319,6 +319,76 @@ points, so the script reads the block's flat list and then clears one instance's
 time to see which points go with it. It works in the OpenROAD on this machine and is not
 a documented interface.
 
+Abutment on real pairs
+----------------------
+
+``make audit-pairs`` is the abutment check's second method. After both audits it builds
+real abutted pairs of the junctions the check wrote to ``abutment.tsv``, runs the kit's
+KLayout deck on them, and compares the rules the deck marks at each junction with the
+rules the check gives it. It shares no code with the check.
+
+::
+
+    tclsh audit/pairs.tcl audit/libraries/edra.tcl build/audit/edra
+    tclsh audit/pairs.tcl audit/libraries/sky130_fd_sc_hd.tcl build/audit/sky130_fd_sc_hd
+
+It builds the first junction listed of each failing class, with the rules of all its
+fail lines, and every clean junction of the file, with none. ``audit/klayout/pairs.py``
+reads the description's GDS files and places each pair in a batch of its own cell: cell A
+in R0 or MY with its outline's right edge on the junction line, and cell B in its
+orientation (R0, MY, MX or R180) with its outline's left edge on that line, ROWS rows of
+``row_height`` up. The outline is the boundary (236/0), else the areaid_sc (81/4), as the
+checks take it. The pairs stand on a grid 10 um apart, beyond the reach of every rule a
+standard cell meets.
+
+The batch is written flat. In its deep mode the deck reports a marker inside a cell once,
+at one of the cell's placements, so a second pair with the same cell would lose its
+marker. The deck runs with ``feol``, ``beol`` and one thread (``thr=1``), once on the
+pairs, timed, and once on the lone cells of the batch, each cell and orientation alone in
+the same place against its junction line. A marker belongs to a junction when its box
+reaches within the largest space rule of the description's ``abutment`` groups of the
+junction line (m5.2, 1.6 um) and within the rows of both cells, and no lone run of A or
+B has a marker of the same rule on the same box. The deck's rules at a junction and the
+check's rules for it agree when the two sets are equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - File
+     - Holds
+   * - ``pairs.md``
+     - What was run, the count of markers at a junction, of a lone cell and away from
+       the junctions, the agreement, each disagreement with both rule sets and the
+       deck's markers in um about the junction, and the time
+   * - ``pairs.tsv``
+     - One line a junction built: pair, kind, class, left, left_flip, right,
+       right_orient, rows, the check's rules, the deck's rules, the verdict and the
+       deck's markers, rules comma-separated and ``-`` for none
+
+The run prints ``pairs LIBRARY: A of N junctions agree`` and a timing line with the deck's
+seconds for the pairs, its seconds a pair, and the time every junction of the library
+(the ``total`` line's count) would take at that rate against the check's own time. About
+7 s of a batch is the deck's start, which a batch of one pair takes as well, so the rate
+a pair overstates the cost of larger batches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60
+
+   * - Exit
+     - When
+   * - 0
+     - Every junction agrees, or the description has ``report_only``
+   * - 1
+     - A junction disagrees, and the description gates
+   * - 2
+     - Something could not run: a missing, empty, garbled or cut short ``abutment.tsv``,
+       a description without ``abutment`` groups, a missing deck or ``klayout``, a
+       failed KLayout run, a report that is missing, empty, does not parse or has no
+       categories, a cell of ``abutment.tsv`` in no GDS file, or a cell without an
+       outline
+
 Damaged copies
 --------------
 
