@@ -97,8 +97,9 @@ proc audit::pairs::read_abutment {path} {
         if {![regexp {^-?(0|[1-9][0-9]*)$} $rows]} {
             error "$at has rows '$rows', not a whole number"
         }
-        # rows alternate, so an odd offset mirrors B in y
-        if {($rows % 2 != 0) != ($orient in {MX R180})} {
+        # Rows alternate from a ground rail at row 0, so B stands unmirrored at even offsets
+        # only. A two-row cell stands mirrored at even offsets too.
+        if {$rows % 2 != 0 && $orient ni {MX R180}} {
             error "$at places B $orient at $rows rows, and an odd offset takes MX or R180"
         }
         switch -- $kind {

@@ -256,7 +256,7 @@ test audit_tables-split-garbled "a description with garbled resistors gives no s
 # the kit's cells: hd's tie cell, a tap cell of each kind of tie, and a fill cell, in a
 # GDS and LEF of their own
 
-set kit_names {conb_1 tap_1 tapvpwrvgnd_1 fill_1}
+set kit_names {conb_1 tap_1 tapvpwrvgnd_1 fill_1 inv_1}
 set kit [audit_case::kit_cells [file join $root audit libraries sky130_fd_sc_hd.tcl] \
     [file join $scratch kit] [lmap name $kit_names {string cat sky130_fd_sc_hd__ $name}]]
 set kit_tables [audit_case::tables $kit [file join $scratch kit tables]]
@@ -325,6 +325,54 @@ test audit_tables-kit-fill-size "hd's fill_1 with a LEF SIZE 5 nm wider or narro
     }
     set result
 } -result {{fill_1 size {0.465 2.720} {0.460 2.720}} {fill_1 size {0.455 2.720} {0.460 2.720}}}
+
+# The plan's first review found that a band rule at the top and bottom edges flags every
+# cell with a device. Each layer keeps its own half rule instead, so hd's inv_1 and the
+# built edra_inv_1 give no finding there. hd inv_1's gate poly ends at 2.615, exactly half
+# of poly.2 (0.105) below its top, and edra_inv_1's at 3.130, 0.200 below. A poly stub
+# that takes either to 0.100 is a finding.
+set edra [audit_case::load [file join $root audit libraries edra.tcl]]
+dict unset edra placed
+set edra_tables [audit_case::tables $edra [file join $scratch edra tables]]
+
+proc top_items {library tables name} {
+    lmap item [kit_items abutment $tables $library $name] {
+        if {![string match "top *" [lindex $item 1]] && ![string match "bottom *" [lindex $item 1]]} {
+            continue
+        }
+        set item
+    }
+}
+
+test audit_tables-kit-abutment-clean "hd's inv_1, tap, tie and fill cells have no abutment finding" -body {
+    lmap name $kit_names {kit_items abutment $kit_tables $kit $name}
+} -result {{} {} {} {} {}}
+
+test audit_tables-edra-abutment-clean "edra's built cells have no abutment finding" -body {
+    dict get [audit::check::abutment $edra $edra_tables] findings
+} -result {}
+
+test audit_tables-kit-abutment-top "hd's inv_1 with its gate 0.100 from the top is a finding" -body {
+    set tables $kit_tables
+    set layers [dict get $tables cells sky130_fd_sc_hd__inv_1 layers]
+    dict lappend layers poly {600 2615 750 2620}
+    dict set tables cells sky130_fd_sc_hd__inv_1 layers $layers
+    top_items $kit $tables inv_1
+} -result {{inv_1 {top poly poly.2} 0.100 0.105}}
+
+test audit_tables-edra-abutment-top "edra_inv_1 with its gate 0.100 or 0.110 from the top" -body {
+    set result {}
+    foreach top {3230 3220} {
+        set tables $edra_tables
+        set layers [dict get $tables cells edra_inv_1 layers]
+        dict lappend layers poly [list 645 3130 795 $top]
+        dict set tables cells edra_inv_1 layers $layers
+        lappend result [lmap finding [dict get [audit::check::abutment $edra $tables] findings] {
+            list [dict get $finding cell] [dict get $finding item] [dict get $finding measured]
+        }]
+    }
+    set result
+} -result {{{edra_inv_1 {top poly poly.2} 0.100}} {}}
 
 # shapes.py on broken inputs: a single inverter, with one file replaced
 

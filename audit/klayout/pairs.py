@@ -73,9 +73,11 @@ def read_library(paths):
     return library
 
 
-# The outline as the audit takes it, the boundary, else the areaid_sc.
+# A cell stands in a row by its areaid_sc, the standard-cell area the kit draws to the
+# LEF macro's size, else by its boundary. The kit's isowell level shifters draw a boundary
+# one row high in a two-row areaid_sc.
 def outline(library, cell):
-    for layer, why in ((BOUNDARY, "boundary"), (AREAID_SC, "areaid_sc")):
+    for layer, why in ((AREAID_SC, "areaid_sc"), (BOUNDARY, "boundary")):
         index = library.find_layer(*layer)
         if index is None:
             continue
