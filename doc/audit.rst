@@ -4,26 +4,28 @@ Audit
 
 The audit reads a standard-cell library and reports whether its cells keep the library's
 architecture. It gates our own library, ``edra``, and reports on the kit's
-sky130_fd_sc_hd without gating it. It checks the placement grid, the wells and implants,
-the taps, the LEF abstracts against the GDS, and whether every signal pin can be reached
-from the routing tracks wherever the cell is placed, with OpenROAD's own pin access as a
-second opinion, and whether every pair of cells can stand side by side and row over row.
-The electrical checks come in a later part and stand in ``signoff/pending`` until then
+sky130_fd_sc_hd and sky130_fd_sc_hs without gating them. It checks the placement grid, the
+wells and implants, the taps, the LEF abstracts against the GDS, whether every signal pin
+can be reached from the routing tracks wherever the cell is placed, with OpenROAD's own
+pin access as a second opinion, and whether every pair of cells can stand side by side
+and row over row, with the kit's DRC deck on real pairs as a second method. The
+electrical checks come in a later part and stand in ``signoff/pending`` until then
 (``audit:electrical``).
 
 Running it
 ----------
 
-``make audit`` runs both libraries, and ``make check`` runs it after the block is routed,
-because the edra run walks the routed block's rows. Each run takes a library description
-and an output folder.
+``make audit`` runs the three libraries, edra against hs, and both second opinions, and
+``make check`` runs it after the block is routed, because the edra run walks the routed
+block's rows. Each run takes a library description and an output folder.
 
 ::
 
     tclsh audit/edra.tcl audit/libraries/edra.tcl build/audit/edra
     tclsh audit/edra.tcl audit/libraries/sky130_fd_sc_hd.tcl build/audit/sky130_fd_sc_hd
+    tclsh audit/edra.tcl audit/libraries/sky130_fd_sc_hs.tcl build/audit/sky130_fd_sc_hs
 
-The run reads the views once, judges every cell and writes four files into the folder.
+The run reads the views once, judges every cell and writes five files into the folder.
 
 .. list-table::
    :header-rows: 1
@@ -334,58 +336,75 @@ a documented interface.
 Abutment
 --------
 
+Two cells stand side by side in a row, each in R0 or MY, and meet the cells of the next row
+across a shared rail at any offset. The abutment check judges every such junction of the
+library, which for hd is about 820,000, without building any of them.
+
 Each layer group keeps its shapes at least half its space rule from a cell's left and
-right edges. Two cells that both keep it are clean side by side in any flip, so the check
-looks at each edge once and builds a junction only where an edge breaks the keep-out or
-the frames of the two edges differ. Frame groups (nwell, psdm, nsdm, npc, hvtp and lvtn)
-and the rails of li1 and met1 are meant to reach the edge and merge with the neighbour's.
-An edge keeps a frame when its frame shapes run as straight bands from the edge to the
-space rule.
+right edges. Two cells that both keep it are clean side by side in any flip, since their
+shapes are then a whole rule apart. The check therefore looks at each edge once, and
+builds a junction only where an edge breaks a keep-out or the frames of the two edges
+differ. The groups stand in the description's ``abutment`` key with the kit's rule names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 24 16
+
+   * - Group
+     - Layers
+     - Space rule, half of it
+     - Kind
+   * - difftap
+     - diff, tap
+     - difftap.3, 0.135 um
+     - keep-out
+   * - poly, licon
+     - poly, licon
+     - poly.2, 0.105 um, licon.2, 0.085 um
+     - keep-out
+   * - li1, met1
+     - li1, met1
+     - li.3, 0.085 um, m1.2, 0.07 um
+     - keep-out with rails
+   * - mcon, via to via4, met2 to met5
+     - each alone
+     - ct.2, via.2 and so on up to m5.2, 0.8 um
+     - keep-out
+   * - nwell, psdm, nsdm, npc, hvtp, lvtn
+     - each alone
+     - nwell.2a, psdm.1, nsdm.1, npc.2, hvtp.2, lvtn.2, each with its width rule
+     - frame
+
+Frame groups and the rails, li1 and met1 of a supply net that reach the edge, are meant to
+reach the edge and merge with the neighbour's. An edge keeps its frame when the frame
+shapes run as straight bands from the edge to the space rule. A frame with a notch or a
+jog within that distance breaks, and so does any other shape of the group nearer than half
+the space rule.
 
 A junction puts cell A's edge that faces right (its right edge in R0, its left in MY)
-against B's edge that faces left, at every row offset where the two cells overlap, B
-mirrored in y on odd offsets. A pair check measures the Euclidean space between A's shapes
-and B's, a notch where the two merge, a merge of two nets as a space of 0, and for frames
-the neck where the two cells' bands overlap only in part. Junctions whose edges have equal
-profiles in every group form one class, and the report lists the failing ones by class.
+against B's edge that faces left. Rows alternate from a ground rail, so B stands unmirrored
+at an even number of rows from A and mirrored (MX or R180) where its top rail meets the
+row line. A one-row cell beside a two-row cell stands in either of its rows, and a two-row
+cell stands beside another unmirrored or mirrored at the same height. A pair check measures
+the Euclidean space between A's shapes and B's, a notch where the two merge, and for frames
+the neck where the two cells' bands overlap only in part. Two cells' shapes that merge
+across the junction, other than frames and rails, are a short and count as a space of 0.
 
 At the top and bottom edges every shape of a keep-out group keeps half its space rule,
 except shapes on the net of the rail that crosses that edge. That covers every cell of the
 next row at any offset. Frame groups are not judged there, since the wells check places
 nwell, psdm and nsdm.
 
-``abutment.tsv`` is tab-separated.
-Abutment on real pairs
-----------------------
+A cell stands in a row by its LEF macro. The check takes its boundary as its outline, and
+where its areaid_sc differs and agrees with the macro, the areaid_sc. hd's seven isowell
+level shifters draw a boundary one row high in an areaid_sc and macro two rows high, and
+the report names them. A cell whose three outlines all differ is not judged.
 
-``make audit-pairs`` is the abutment check's second method. After both audits it builds
-real abutted pairs of the junctions the check wrote to ``abutment.tsv``, runs the kit's
-KLayout deck on them, and compares the rules the deck marks at each junction with the
-rules the check gives it. It shares no code with the check.
-
-::
-
-    tclsh audit/pairs.tcl audit/libraries/edra.tcl build/audit/edra
-    tclsh audit/pairs.tcl audit/libraries/sky130_fd_sc_hd.tcl build/audit/sky130_fd_sc_hd
-
-It builds the first junction listed of each failing class, with the rules of all its
-fail lines, and every clean junction of the file, with none. ``audit/klayout/pairs.py``
-reads the description's GDS files and places each pair in a batch of its own cell: cell A
-in R0 or MY with its outline's right edge on the junction line, and cell B in its
-orientation (R0, MY, MX or R180) with its outline's left edge on that line, ROWS rows of
-``row_height`` up. The outline is the boundary (236/0), else the areaid_sc (81/4), as the
-checks take it. The pairs stand on a grid 10 um apart, beyond the reach of every rule a
-standard cell meets.
-
-The batch is written flat. In its deep mode the deck reports a marker inside a cell once,
-at one of the cell's placements, so a second pair with the same cell would lose its
-marker. The deck runs with ``feol``, ``beol`` and one thread (``thr=1``), once on the
-pairs, timed, and once on the lone cells of the batch, each cell and orientation alone in
-the same place against its junction line. A marker belongs to a junction when its box
-reaches within the largest space rule of the description's ``abutment`` groups of the
-junction line (m5.2, 1.6 um) and within the rows of both cells, and no lone run of A or
-B has a marker of the same rule on the same box. The deck's rules at a junction and the
-check's rules for it agree when the two sets are equal.
+The report gives the junctions covered, the edge checks (one an edge), the edges that
+break a keep-out, the pair checks (one a junction class and group that needs one), the
+top and bottom checks and the time, and lists each failing junction by class. Junctions
+whose edges have equal profiles in every group form one class. ``abutment.tsv`` carries
+the same for the second method.
 
 .. list-table::
    :header-rows: 1
@@ -399,52 +418,96 @@ check's rules for it agree when the two sets are equal.
      - junctions covered, edge checks, pair checks and the check's time in ms
    * - ``junction``
      - ``fail`` or ``clean``, the failing class (``-`` for clean), the left cell and its
-       flip (R0 or MY), the right cell and its orientation (R0, MY, MX or R180), the row
-       offset, and for a failing junction its group, rule and space in um (``-`` for clean)
+       flip (R0 or MY), the right cell and its orientation (R0, MY, MX or R180), its row
+       offset, and for a failing junction its group, rule and space in um
    * - ``end N``
      - the count of the lines before it
 
 Every failing junction has one line a failing group. The clean lines are a draw with a
 fixed seed of max(50, 400 - failing classes) junctions, or every clean one when there are
 fewer.
-   * - File
-     - Holds
-   * - ``pairs.md``
-     - What was run, the count of markers at a junction, of a lone cell and away from
-       the junctions, the agreement, each disagreement with both rule sets and the
-       deck's markers in um about the junction, and the time
-   * - ``pairs.tsv``
-     - One line a junction built: pair, kind, class, left, left_flip, right,
-       right_orient, rows, the check's rules, the deck's rules, the verdict and the
-       deck's markers, rules comma-separated and ``-`` for none
 
-The run prints ``pairs LIBRARY: A of N junctions agree`` and a timing line with the deck's
-seconds for the pairs, its seconds a pair, and the time every junction of the library
-(the ``total`` line's count) would take at that rate against the check's own time. About
-7 s of a batch is the deck's start, which a batch of one pair takes as well, so the rate
-a pair overstates the cost of larger batches.
+The kit's deck on real pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make audit-pairs`` is the abutment check's second method. After both audits it builds
+real abutted pairs of the junctions in ``abutment.tsv``, runs the kit's KLayout deck on
+them, and compares the rules the deck marks at each junction with the rules the check
+gives it. It shares no code with the check.
+
+::
+
+    tclsh audit/pairs.tcl audit/libraries/edra.tcl build/audit/edra
+    tclsh audit/pairs.tcl audit/libraries/sky130_fd_sc_hd.tcl build/audit/sky130_fd_sc_hd
+
+It builds the first junction of each failing class and every clean junction of the file.
+``audit/klayout/pairs.py`` places cell A with its outline's right edge on the junction line
+and cell B in its orientation with its left edge on that line, its rows up. The outline is
+the areaid_sc, else the boundary. The pairs stand 10 um apart, beyond the reach of every
+rule a standard cell meets. The batch is written flat, because in its deep mode the deck
+reports a marker inside a cell once, at one of the cell's placements.
+
+The deck runs with ``feol``, ``beol`` and one thread, once on the pairs, timed, and once
+on the lone cells of the batch in the same places. A marker belongs to a junction when it
+lies within the largest space rule of the ``abutment`` groups (m5.2, 1.6 um) of the
+junction line, within the rows of both cells, and no lone run of A or B has a marker of the
+same rule on the same box. The two agree on a junction when the deck's rules there are the
+check's. A disagreement is listed with the deck's markers and gates edra.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 60
+   :widths: 20 60
 
-   * - Exit
-     - When
-   * - 0
-     - Every junction agrees, or the description has ``report_only``
-   * - 1
-     - A junction disagrees, and the description gates
-   * - 2
-     - Something could not run: a missing, empty, garbled or cut short ``abutment.tsv``,
-       a description without ``abutment`` groups, a missing deck or ``klayout``, a
-       failed KLayout run, a report that is missing, empty, does not parse or has no
-       categories, a cell of ``abutment.tsv`` in no GDS file, or a cell without an
-       outline
+   * - File
+     - Holds
+   * - ``pairs.md``
+     - What was run, the markers at a junction, of a lone cell and away from the
+       junctions, the agreement, each disagreement with both rule sets and the deck's
+       markers in um about the junction, and the time
+   * - ``pairs.tsv``
+     - One line a junction built: pair, kind, class, left, left_flip, right,
+       right_orient, rows, the check's rules, the deck's rules, the verdict and the
+       deck's markers
+
+The run prints ``pairs LIBRARY: A of N junctions agree`` and a timing line with the deck's
+seconds for the pairs, its seconds a pair, and the time every junction of the library
+would take at that rate against the check's own time. About 7 s of a batch is the deck's
+start, so the rate a pair overstates what larger batches cost. It exits 0, 1 on a
+disagreement in a gating library, and 2 when anything could not run: a missing, empty,
+garbled or cut short ``abutment.tsv``, a missing deck or ``klayout``, a failed KLayout
+run, a report that is missing, empty, does not parse or has no categories, or a cell that
+is in no GDS file or has no outline.
+
+The deck measures spacing and width and knows no nets, so a short, two cells' shapes
+merging across the junction, is the check's alone and shows as a disagreement. hd's probe
+cells give the five of the hd run (reports/audit.md).
+
+Across libraries
+~~~~~~~~~~~~~~~~
+
+edra's frame is meant to share rows with sky130_fd_sc_hs, so ``make audit-edra-hs`` runs
+the same check on the junctions between the two libraries, edra's cells on the left and on
+the right, reported only. ``make audit-hs`` runs hs's own geometry checks, reported only.
+
+::
+
+    tclsh audit/across.tcl audit/libraries/edra.tcl audit/libraries/sky130_fd_sc_hs.tcl \
+        build/audit/edra_sky130_fd_sc_hs
+
+The entry builds each library's tables in a folder of its own and writes ``report.md``,
+``findings.tsv`` and ``abutment.tsv``. The two libraries must share their row height,
+their abutment groups and rules, and no cell name, or it exits 2. Top and bottom edges
+are judged in each library's own run.
+
+A description names only the views its checks read. The geometry tables need the GDS, the
+LEF and the technology LEF, and no check reads a SPICE netlist or Liberty yet, so the hs
+description names neither, since the platform carries neither. A description without one
+of the three is exit 2, naming the checks that could not run.
 
 Damaged copies
 --------------
 
-Three ``[[fault]]`` entries of ``signoff/edra.toml`` damage a copy of the built library
+Four ``[[fault]]`` entries of ``signoff/edra.toml`` damage a copy of the built library
 and run ``make audit-edra``, which must name the cell.
 
 .. list-table::
@@ -466,11 +529,20 @@ and run ``make audit-edra``, which must name the cell.
        between the horizontal tracks at 1.295 and 1.665, with its gate contact and label
        still covered
      - ``tracks edra_inv_1 pin A: 0 at site 3 R0 (limit 2)``
+   * - ``li1_at_edge``
+     - an li1 rectangle 0.17 um wide drawn into ``edra_inv_1`` 0.05 um from its right
+       edge, inside half of li.3, at y = 1.30 to 1.65 um
+     - ``abutment edra_inv_1 li1 li.3 R0 | edra_inv_1 MY: 0.100 (limit 0.170)``
 
 For ``pin_off_track`` no horizontal track remains, and mcon centres fit only from
 x = 0.24 to 0.56 um. At site 3 the cell's origin is at 1.44 um, so the vertical tracks
 cross it at 0.225 and 0.595, both outside that span, and site 3 R0 is the first placement
 in the order with no track.
+
+For ``li1_at_edge`` the cell placed MY beside itself in R0 brings the rectangle to its own
+mirror image, 2 x 0.05 = 0.10 um apart. The run also names ``edra_c2r_1``, whose li1
+0.095 um inside its right edge comes 0.145 um from the rectangle, and lefgds names the
+rectangle as li1 outside the cell's pins and obstructions.
 
 Limits
 ------
@@ -490,9 +562,17 @@ Limits
   the abutment check.
 * The abutment check judges two cells at a time. A cell narrower than a rule sees only its
   two neighbours, not the cells beyond them.
-* A cell whose boundary and areaid_sc differ is not judged for abutment, because its
-  outline is in doubt. hd's seven isowell level shifters draw a boundary one row high on
-  a cell two rows high, which grid reports.
+* A cell narrower than nwell.2a's 1.27 um with its overhang breaks nwell's keep-out at
+  both edges, because its band ends within the rule. That costs pair checks and no
+  finding.
+* The notch test knows only shapes that join inside the junction's window. Two pieces of
+  one polygon that join deeper in a cell are measured as two polygons.
+* A corner of one cell's conductor touching a corner of the other's counts as a merge.
+* An edge that breaks counts as breaking at every row placement, even where its shape
+  faces another row. That costs pair checks only.
+* The clean draw picks a pair of edges and then one of its placements, so it is not
+  uniform over junctions where cells of two rows take part.
+* At the top and bottom a rail's net is known only where the rail reaches a side edge.
 * Pin access counts the LEF pin shape only. li1 of the pin's net outside the LEF pin is
   lefgds's concern.
 * Each pin's access is counted alone. Two pins whose only points share a horizontal track

@@ -28,10 +28,16 @@ Findings of the plan's review
        a band. All three readers found it.
      - Each layer keeps its own half-rule keep-out from every edge (diffusion 0.135, poly 0.105,
        li1 0.085, met1 0.07 um).
-     - Frame layers are held to their positions by the audit's wells check now
-       (``tests/audit_wells.test`` and the damaged copy ``well_short``). The keep-out itself
-       and the test with ``edra_inv_1`` and hd inv_1 come with the abutment check, the
-       audit's second part (pending row ``audit:abutment``).
+     - built; frame layers are held to their positions by the wells check
+       (``tests/audit_wells.test``, the damaged copy ``well_short``), and every other
+       layer to its half-rule keep-out by the abutment check. ``tests/audit_tables.test``
+       finds no abutment finding on the built ``edra_inv_1`` or hd inv_1
+       (``audit_tables-edra-abutment-clean``, ``-kit-abutment-clean``) and one on each with
+       its gate poly taken to 0.100 um of the top, half of poly.2 less 5 nm
+       (``-edra-abutment-top``, ``-kit-abutment-top``). ``tests/audit_abutment.test`` holds
+       li1 at 0.080 and 0.090 um from the top and bottom edges, and the rail's own net
+       exempt (``audit-abutment-top-*``, ``-bottom-inside``). The damaged copy
+       ``li1_at_edge`` is the same fault at a side edge.
    * - 2
      - Edge-profile classes save almost nothing
      - medium

@@ -14,7 +14,7 @@ EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cel
 | `make odb-check` | checks the routed block's ODB for foreign cells and rows, floating supply pins and lost RTL instances |
 | `make block-tb` | runs the block's Verilator testbench on the committed cell models |
 | `make block-sta` | runs OpenSTA on the routed block with its parasitics at the three corners |
-| `make audit` | audits `edra` (`make audit-edra`, findings gate) and sky130_fd_sc_hd (`make audit-hd`, reported only) into `build/audit/`, then runs OpenROAD's pin access on both as a second opinion (`make audit-access`) and the kit's KLayout deck on real abutted pairs as a second method for abutment (`make audit-pairs`) |
+| `make audit` | audits `edra` (`make audit-edra`, findings gate), sky130_fd_sc_hd (`make audit-hd`) and sky130_fd_sc_hs (`make audit-hs`), both reported only, and the abutment of edra's cells with hs's (`make audit-edra-hs`, reported only) into `build/audit/`, then runs OpenROAD's pin access on both as a second opinion (`make audit-access`) and the kit's KLayout deck on real abutted pairs as a second method for abutment (`make audit-pairs`) |
 | `make check` | everything CI runs: the build, extraction, characterisation, the block and its checks, the audit of both libraries, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
 
 `make check` fails when either audit cannot run or the edra audit has a finding, when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
