@@ -73,27 +73,12 @@ proc audit::access::frame {library} {
 
 # tracks.tsv
 
-proc audit::access::read_text {path what} {
-    if {![file isfile $path]} {
-        error "$what $path is missing"
-    }
-    if {[catch {open $path r} handle]} {
-        error "$what $path cannot be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    if {[string trim $text] eq ""} {
-        error "$what $path is empty"
-    }
-    return $text
-}
-
 # Returns cell -> pin -> placement -> {horizontal vertical count horizontal_tracks
 # vertical_tracks}, lengths in dbu. Every pin must have each of the COUNT sites in R0
 # and MY, once.
 proc audit::access::read_tracks {path count} {
     variable header
-    set text [read_text $path tracks.tsv]
+    set text [audit::read_text $path tracks.tsv]
     if {[string index $text end] ne "\n"} {
         error "tracks.tsv $path ends inside a line, so it was cut short"
     }
@@ -260,7 +245,7 @@ proc audit::access::integers {where values} {
 # layers (macros: cell -> {width pins}) and the instances (instances: name -> {cell pin
 # placement x y points}), points as {x y layer access} in dbu.
 proc audit::access::read_table {path} {
-    set text [read_text $path "OpenROAD's table"]
+    set text [audit::read_text $path "OpenROAD's table"]
     set lines [split [string trimright $text \n] \n]
     set where "OpenROAD's table $path"
     set last [lindex $lines end]

@@ -138,6 +138,22 @@ proc audit::check_files {library path} {
     }
 }
 
+# A whole text file that must hold something, for the second opinions' readers.
+proc audit::read_text {path what} {
+    if {![file isfile $path]} {
+        error "$what $path is missing"
+    }
+    if {[catch {open $path r} handle]} {
+        error "$what $path cannot be read: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        error "$what $path is empty"
+    }
+    return $text
+}
+
 # geometry tables
 
 proc audit::python {} {

@@ -13,21 +13,6 @@ namespace eval audit::pairs {
     variable header {pair kind class left left_flip right right_orient rows check deck verdict markers}
 }
 
-proc audit::pairs::read_text {path what} {
-    if {![file isfile $path]} {
-        error "$what $path is missing"
-    }
-    if {[catch {open $path r} handle]} {
-        error "$what $path cannot be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    if {[string trim $text] eq ""} {
-        error "$what $path is empty"
-    }
-    return $text
-}
-
 # The lines of a table that ends with `end N`, N the count of the lines before it,
 # without that line.
 proc audit::pairs::counted_lines {text where} {
@@ -59,7 +44,7 @@ proc audit::pairs::read_abutment {path} {
     variable flips
     variable orients
     set where "abutment.tsv $path"
-    set lines [counted_lines [read_text $path abutment.tsv] $where]
+    set lines [counted_lines [audit::read_text $path abutment.tsv] $where]
     if {[regexp -inline -all {\S+} [lindex $lines 0]] ne {abutment 1 dbu 0.001}} {
         error "$where line 1 is not the header abutment 1 dbu 0.001"
     }
@@ -229,7 +214,7 @@ proc audit::pairs::run_deck {deck gds report log} {
 # junction origin and each lone cell's origin, in dbu.
 proc audit::pairs::read_placements {path} {
     set where "the pair builder's table $path"
-    set lines [counted_lines [read_text $path "the pair builder's table"] $where]
+    set lines [counted_lines [audit::read_text $path "the pair builder's table"] $where]
     set table [dict create outlines {} pairs {} lone {}]
     set number 0
     foreach line $lines {
@@ -271,7 +256,7 @@ proc audit::pairs::read_placements {path} {
 # Reads a marker table: returns {categories markers}, markers as {rule x0 y0 x1 y1}.
 proc audit::pairs::read_markers {path} {
     set where "the deck's markers $path"
-    set lines [counted_lines [read_text $path "the deck's markers"] $where]
+    set lines [counted_lines [audit::read_text $path "the deck's markers"] $where]
     if {![string match "markers 1 dbu *" [lindex $lines 0]]} {
         error "$where line 1 is not the header markers 1 dbu DBU"
     }

@@ -5,10 +5,11 @@ import math
 import os
 import re
 import sys
-import tempfile
 
 import klayout.db as db
 import klayout.rdb as rdb
+
+from table_file import write_table
 
 BOUNDARY = (236, 0)
 AREAID_SC = (81, 4)
@@ -23,21 +24,6 @@ GAP = 10.0
 
 class Failure(Exception):
     pass
-
-
-def write_table(path, lines):
-    # A failed run must leave no table behind, so the file appears whole or not at all.
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, scratch = tempfile.mkstemp(dir=folder, prefix=".pairs.")
-    with os.fdopen(handle, "w", encoding="utf-8") as out:
-        for line in lines:
-            out.write(line + "\n")
-        out.write(f"end {len(lines)}\n")
-    mask = os.umask(0)
-    os.umask(mask)
-    os.chmod(scratch, 0o666 & ~mask)
-    os.replace(scratch, path)
 
 
 def reader_message(error):
@@ -216,7 +202,7 @@ def build(options):
         lines.append(f"lone {side} {cell} {orient} {rows} {x} {y}")
     alone.write(options.lone)
 
-    write_table(options.placements, lines)
+    write_table(options.placements, lines, ".pairs.")
 
 
 # markers
@@ -263,7 +249,7 @@ def markers(options):
             raise Failure(f"{path}: a marker of {category.name()} has no shape")
         corners = (box.left, box.bottom, box.right, box.top)
         lines.append(f"marker {category.name()} " + " ".join(str(round(value / dbu)) for value in corners))
-    write_table(options.output, lines)
+    write_table(options.output, lines, ".pairs.")
 
 
 def main():

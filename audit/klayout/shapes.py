@@ -4,9 +4,10 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 
 import klayout.db as db
+
+from table_file import write_table
 
 OUTLINE = "OUTLINE"
 PIN_SUFFIX = ".PIN"
@@ -59,18 +60,7 @@ class Table:
         self.lines.append(" ".join(fields))
 
     def write(self, path):
-        # A failed run must leave no table behind, so the file appears whole or not at all.
-        folder = os.path.dirname(os.path.abspath(path))
-        os.makedirs(folder, exist_ok=True)
-        handle, scratch = tempfile.mkstemp(dir=folder, prefix=".shapes.")
-        with os.fdopen(handle, "w", encoding="utf-8") as out:
-            for line in self.lines:
-                out.write(line + "\n")
-            out.write(f"end {len(self.lines)}\n")
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(scratch, 0o666 & ~mask)
-        os.replace(scratch, path)
+        write_table(path, self.lines, ".shapes.")
 
 
 # A merged region as disjoint horizontal strips, a flat coordinate list. The strip of
