@@ -44,9 +44,13 @@ Findings of the plan's review
      - The 874 hd edges give 806 profiles, so 649,636 class pairs against 763,876 junctions,
        49 s on one core.
      - Each edge is checked once, and only edges that break the keep-out get pair checks.
-     - The hd audit run's report of both counts, which comes with the abutment check in the
-       audit's second part (pending row ``audit:abutment``). The first part's hd run reads
-       every cell's shapes once, in one KLayout process, which the edge checks will use.
+     - built; the hd audit run of ``reports/audit.md`` (``make audit`` at 6bdd540 on two
+       cores) reports 820,444 junctions covered with 892 edge checks, one an edge, 29
+       edges breaking a keep-out and 4257 pair checks, in 8.5 s. The kit's deck on 400
+       real pairs took 20.0 s in the same run, 4850 times the check's time for every
+       junction at that rate. ``tests/audit_abutment.test`` counts the edge and pair
+       checks of small libraries (``audit-abutment-counts``, ``-edge-checks``,
+       ``-pair-checks``).
    * - 3
      - Pin access depends on where the cell is placed
      - medium
