@@ -1,6 +1,6 @@
 # EDRA
 
-EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cell library, `edra`, that proves it. The library is drawn by our own Magic Tcl procedures from gencell devices (`nfet_01v8`, `pfet_01v8`) in a frame of 3.33 um rows and 0.48 um sites, and it is signed off with `signoff`. The audit reads any library's GDS and LEF and checks its architecture. Its checks of the placement grid, wells and implants, taps, LEF against GDS and pin access on the routing tracks gate `edra` and report on the kit's sky130_fd_sc_hd (`doc/audit.rst`), and OpenROAD's own pin access gives a second opinion on the last. Abutment and the electrical checks come next.
+EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cell library, `edra`, that proves it. The library is drawn by our own Magic Tcl procedures from gencell devices (`nfet_01v8`, `pfet_01v8`) in a frame of 3.33 um rows and 0.48 um sites, and it is signed off with `signoff`. The audit reads any library's GDS and LEF and checks its architecture. Its checks of the placement grid, wells and implants, taps, LEF against GDS, pin access on the routing tracks and abutment of every pair of cells gate `edra` and report on the kit's sky130_fd_sc_hd and sky130_fd_sc_hs (`doc/audit.rst`). OpenROAD's own pin access gives a second opinion on pin access, and the kit's KLayout deck on real abutted pairs a second method on abutment. The electrical checks come next.
 
 ## Building
 
@@ -15,7 +15,7 @@ EDRA is a QA kit for SKY130 standard-cell libraries and a small asynchronous cel
 | `make block-tb` | runs the block's Verilator testbench on the committed cell models |
 | `make block-sta` | runs OpenSTA on the routed block with its parasitics at the three corners |
 | `make audit` | audits `edra` (`make audit-edra`, findings gate), sky130_fd_sc_hd (`make audit-hd`) and sky130_fd_sc_hs (`make audit-hs`), both reported only, and the abutment of edra's cells with hs's (`make audit-edra-hs`, reported only) into `build/audit/`, then runs OpenROAD's pin access on both as a second opinion (`make audit-access`) and the kit's KLayout deck on real abutted pairs as a second method for abutment (`make audit-pairs`) |
-| `make check` | everything CI runs: the build, extraction, characterisation, the block and its checks, the audit of both libraries, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
+| `make check` | everything CI runs: the build, extraction, characterisation, the block and its checks, the audit of the three libraries, the unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/edra.toml` whole, and prints `signoff/pending` |
 
 `make check` fails when either audit cannot run or the edra audit has a finding, when the unit tests fail or when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what a fresh machine lacks and runs `make check`.
 
@@ -35,8 +35,8 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, Ope
 | `char/` | the characteriser, the Liberty and Verilog writers and the datasheet tables |
 | `lef/`, `lib/`, `verilog/` | generated views, committed and checked against each build by `signoff` |
 | `benches/` | the spec benches (`celem.sp`, `reset.sp`, `mutex.sp`), the sizing sweeps, the kit comparison and the benches' own tests |
-| `audit/` | the audit: `edra.tcl` (the entry), `libraries/` (library descriptions), `rules/`, `klayout/` and `openroad/` (the readers), `tables.tcl`, `checks/` and `report.tcl` |
-| `reports/` | `kit_comparison.md`, our cells beside the kit's, and `audit.md`, the audit's runs on both libraries |
+| `audit/` | the audit: `edra.tcl` (the entry), `across.tcl` (abutment across two libraries), `access.tcl` and `pairs.tcl` (the second opinion and the second method), `libraries/` (library descriptions), `rules/`, `klayout/` and `openroad/` (the readers and the pair builder), `tables.tcl`, `checks/` and `report.tcl` |
+| `reports/` | `kit_comparison.md`, our cells beside the kit's, and `audit.md`, the audit's runs on the three libraries |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
 | `doc/` | `library.rst` (cells and figures), `block.rst`, `design_review.rst` and `audit.rst` |
 | `block/` | the handshake block: `rtl/`, the flow's `config.mk`, SDC and hook scripts, `tracks.tcl` (read from the frame), the ODB check, the STA script and the testbench in `tb/` |
