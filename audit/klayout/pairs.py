@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.rdb as rdb
 
-from table_file import write_table
+from library_files import Failure, read_gds, reader_message, write_table
 
 BOUNDARY = (236, 0)
 AREAID_SC = (81, 4)
@@ -22,14 +22,6 @@ ORIENTATIONS = {"R0": db.Trans.R0, "MY": db.Trans.M90, "MX": db.Trans.M0, "R180"
 GAP = 10.0
 
 
-class Failure(Exception):
-    pass
-
-
-def reader_message(error):
-    return str(error).split("\n")[0]
-
-
 # the library
 
 def read_library(paths):
@@ -37,15 +29,7 @@ def read_library(paths):
     dbu = None
     sources = {}
     for path in paths:
-        if not os.path.isfile(path):
-            raise Failure(f"{path}: GDS file not found")
-        if os.path.getsize(path) == 0:
-            raise Failure(f"{path}: GDS file is empty")
-        layout = db.Layout()
-        try:
-            layout.read(path)
-        except RuntimeError as error:
-            raise Failure(f"{path}: KLayout cannot read the GDS: {reader_message(error)}")
+        layout = read_gds(path)
         if dbu is None:
             dbu = layout.dbu
             library.dbu = dbu

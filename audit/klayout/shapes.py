@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from table_file import write_table
+from library_files import Failure, read_gds, reader_message, write_table
 
 OUTLINE = "OUTLINE"
 PIN_SUFFIX = ".PIN"
@@ -20,10 +20,6 @@ ORIENTATIONS = {
     db.Trans.R0.rot: "N", db.Trans.R90.rot: "W", db.Trans.R180.rot: "S", db.Trans.R270.rot: "E",
     db.Trans.M0.rot: "FS", db.Trans.M45.rot: "FW", db.Trans.M90.rot: "FN", db.Trans.M135.rot: "FE",
 }
-
-
-class Failure(Exception):
-    pass
 
 
 # Tcl words
@@ -121,21 +117,6 @@ def description(options):
 
 
 # readers
-
-def read_gds(path):
-    if not os.path.isfile(path):
-        raise Failure(f"{path}: GDS file not found")
-    if os.path.getsize(path) == 0:
-        raise Failure(f"{path}: GDS file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Failure(f"{path}: KLayout cannot read the GDS: {reader_message(error)}")
-    if layout.cells() == 0:
-        raise Failure(f"{path}: GDS file holds no cells")
-    return layout
-
 
 def lefdef_options(dbu):
     options = db.LoadLayoutOptions()
@@ -299,10 +280,6 @@ def read_def(path, dbu, lefs, macros):
     if len(instances) != components:
         raise Failure(f"{path}: KLayout placed {len(instances)} of the {components} components")
     return design.name, die[0].bbox(), sorted(instances)
-
-
-def reader_message(error):
-    return str(error).replace(" in Layout.read", "").strip()
 
 
 # GDS cells
