@@ -36,7 +36,7 @@ proc pairs_run {description folder {first ""}} {
         set ::env(PATH) $first:$saved
     }
     try {
-        pairs_cases::run [info nameofexecutable] [file join $root audit pairs.tcl] $description $folder
+        audit_case::run [info nameofexecutable] [file join $root audit pairs.tcl] $description $folder
     } finally {
         set ::env(PATH) $saved
     }
@@ -262,7 +262,7 @@ test pairs-klayout-missing "no klayout on PATH is exit 2" -body {
     set saved $::env(PATH)
     set ::env(PATH) [folder empty_path]
     try {
-        pairs_cases::run [info nameofexecutable] [file join $root audit pairs.tcl] $description $folder
+        audit_case::run [info nameofexecutable] [file join $root audit pairs.tcl] $description $folder
     } finally {
         set ::env(PATH) $saved
     }

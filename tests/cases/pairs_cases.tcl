@@ -4,6 +4,7 @@
 namespace eval pairs_cases {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
+source [file join $pairs_cases::root tests cases audit_tables.tcl]
 
 proc pairs_cases::write {path text} {
     file mkdir [file dirname $path]
@@ -81,16 +82,3 @@ proc pairs_cases::klayout {folder mode} {
     return $path
 }
 
-# Runs a command and returns its exit status and its output and errors together.
-proc pairs_cases::run {args} {
-    set status 0
-    if {[catch {exec {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "[lindex $args 0] did not run: $output"
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
