@@ -568,8 +568,8 @@ Limits
 * The notch test knows only shapes that join inside the junction's window. Two pieces of
   one polygon that join deeper in a cell are measured as two polygons.
 * A corner of one cell's conductor touching a corner of the other's counts as a merge.
-* Rules between two layers, such as poly.4 (poly to diffusion) or difftap.9 (n diffusion
-  to nwell), are not measured across a junction. Two keep-outs hold two layers apart by
+* Spacings between two different layers, as from poly to diffusion or from n diffusion
+  to nwell, are not measured across a junction. Two keep-outs hold two layers apart by
   the sum of their halves, 0.24 um for poly and diffusion, and the frames stand where the
   wells check puts them, but a frame that departs from its band can come nearer.
 * An edge that breaks counts as breaking at every row placement, even where its shape
