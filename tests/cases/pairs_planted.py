@@ -1,4 +1,5 @@
-"""A copy of one cell's GDS with an li1 rectangle drawn into it, for the pair tests.
+"""Deliberate test bug for the pair tests: a copy of one cell's GDS with an li1 rectangle
+drawn into it, or with a layer taken out.
 
     python3 pairs_planted.py SOURCE OUTPUT [--box X0 Y0 X1 Y1] [--strip LAYER/DATATYPE ...]
 
