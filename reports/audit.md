@@ -103,7 +103,7 @@ The abutment check covered 608,400 junctions of 780 edges. 25 edges broke a keep
 
 ## edra against sky130_fd_sc_hs
 
-The run covered 31,200 junctions, edra's 20 edges against hs's 780 in both orders, with 1344 pair checks. All 72 findings are `edra_tap_1` against 18 hs cells, in the four flips of each pair. edra_tap_1 swaps its implants around its taps, with a psdm band from 1.66 to 2.275 um at its edges. The 18 hs cells (flip-flops such as dfrtp_1 and sdfbbn_1, sdlclkp, einvn_2, nor4b_4 and and3b_2) start their psdm at the edge at 1.96 to 2.165 um, so the two bands overlap by 0.110 to 0.315 um, a neck narrower than psdm.2's 0.38 um. At its left edge einvp_1's psdm stops at 2.715 um, and edra_tap_1's upper psdm band, from 3.075 um, comes 0.360 um from it, under psdm.1's 0.38. edra's logic cells keep psdm from 1.66 to 3.52 at their edges and give no finding. hs's own tap cells swap their implants in other bands (psdm 0.19 to 1.275 and 3.14 to 3.52), so edra_tap_1 is the one cell of ours that should not stand beside these hs cells as drawn.
+The run covered 31,200 junctions, edra's 20 edges against hs's 780 in both orders, with 1344 pair checks. All 72 findings are `edra_tap_1` against 18 hs cells, in the four flips of each pair. edra_tap_1 swaps its implants around its taps, with a psdm band from 1.66 to 2.275 um at its edges. 17 of them (flip-flops such as dfrtp_1 and sdfbbn_1, sdlclkp, einvn_2, nor4b_4 and and3b_2) start their psdm at the edge at 1.905 to 2.165 um, so the two bands overlap by 0.110 to 0.370 um, a neck narrower than psdm.2's 0.38 um. At its left edge einvp_1's psdm stops at 2.715 um, and edra_tap_1's upper psdm band, from 3.075 um, comes 0.360 um from it, under psdm.1's 0.38. edra's logic cells keep psdm from 1.66 to 3.52 at their edges and give no finding. hs's own tap cells swap their implants in other bands (psdm 0.19 to 1.275 and 3.14 to 3.52), so edra_tap_1 is the one cell of ours that should not stand beside these hs cells as drawn.
 
 ## Second opinion
 
