@@ -25,7 +25,7 @@ All ten cells passed the six checks. The grid check judged each GDS outline and 
 
 The tracks check judged the 16 signal pins of the five logic cells at 74 placements each (37 sites in R0 and MY). The least count is 2, so every pin meets the limit, and 9 of the 16 have no point to spare at their worst placement: A and B of `edra_ac2_1`, B of `edra_c2_1`, B and RESET_B of `edra_c2r_1`, A of `edra_inv_1`, and G2, R1 and R2 of `edra_mutex_1`. Each of those reaches two horizontal tracks and, at its worst placement, no vertical one. The outputs reach 3 to 7 tracks.
 
-The abutment check covered all 400 junctions of the ten cells' 20 edges, each edge checked once. Six edges break a keep-out, each by a frame group whose band ends within its rule of the edge (the nwell of the one- and two-site tap and fill cells, which are narrower than nwell.2a), so 19 pair checks ran and none failed. The 280 top and bottom checks found no shape within half a rule of the rails but the rails' own.
+The abutment check covered all 400 junctions of the ten cells' 20 edges, each edge checked once. Six edges break a keep-out, each by a frame group whose band ends within its rule of the edge (the nwell of the one- and two-site tap and fill cells, which are narrower than nwell.2a), so 19 pair checks ran and none failed. The 280 top and bottom checks found no shape within half a rule of the top or bottom edge but those of the rail's own net.
 
 OpenROAD's router ran the same five cells at all 370 placements, 1184 pin instances with 22,434 access points, and its on-track count equals the check's for every pin at every placement.
 
