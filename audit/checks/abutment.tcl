@@ -875,35 +875,11 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
                     set profiles [dict get $table $name]
 
                     # edges of each side by profile id, and the ids by breaking or by frame
-                    set left_edges {}
-                    foreach index $on_left {
-                        dict lappend left_edges [lindex $ids $index $position] $index
-                    }
-                    set right_edges {}
-                    foreach index $on_right {
-                        dict lappend right_edges [lindex $ids $index $position] $index
-                    }
-                    set left_breaking {}
-                    set left_frames {}
-                    foreach id [dict keys $left_edges] {
-                        lassign [dict get $profiles $id] pieces intervals breaks
-                        if {$breaks} {
-                            lappend left_breaking $id
-                        } else {
-                            dict lappend left_frames [clip_intervals $intervals $low $high] $id
-                        }
-                    }
-                    set right_breaking {}
-                    set right_frames {}
-                    foreach id [dict keys $right_edges] {
-                        lassign [dict get $profiles $id] pieces intervals breaks
-                        if {$breaks} {
-                            lappend right_breaking $id
-                        } else {
-                            set intervals [lift_intervals $intervals $height_b $k $flip $row]
-                            dict lappend right_frames [clip_intervals $intervals $low $high] $id
-                        }
-                    }
+                    set left_edges [by_id $on_left $ids $position]
+                    set right_edges [by_id $on_right $ids $position]
+                    lassign [sorted_ids $left_edges $profiles $low $high] left_breaking left_frames
+                    lassign [sorted_ids $right_edges $profiles $low $high \
+                        [list $height_b $k $flip $row]] right_breaking right_frames
 
                     # the pairs that need a check
                     set pairs {}
@@ -952,6 +928,35 @@ proc audit::check::abutment::junctions {edges ids table settings row lefts right
         }
     }
     list $count $checks $failing
+}
+
+# edge indexes by their profile id in one group
+proc audit::check::abutment::by_id {indexes ids position} {
+    set result {}
+    foreach index $indexes {
+        dict lappend result [lindex $ids $index $position] $index
+    }
+    return $result
+}
+
+# The profile ids of one side that break the group's keep-out, and the others by their
+# frame at the edge over the rows both cells share, B's lifted into A's rows by lift
+# ({height k flip row}, empty for A).
+proc audit::check::abutment::sorted_ids {edges profiles low high {lift {}}} {
+    set breaking {}
+    set frames {}
+    foreach id [dict keys $edges] {
+        lassign [dict get $profiles $id] pieces intervals breaks
+        if {$breaks} {
+            lappend breaking $id
+            continue
+        }
+        if {[llength $lift]} {
+            set intervals [lift_intervals $intervals {*}$lift]
+        }
+        dict lappend frames [clip_intervals $intervals $low $high] $id
+    }
+    list $breaking $frames
 }
 
 # findings, classes and the rows of abutment.tsv
