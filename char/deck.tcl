@@ -78,6 +78,11 @@ proc char::pwl {pin path hold start ramp voltage} {
 
 # The runs of a deck: a sweep of each switching event over every index point, one point of
 # each event that moves no output (for the pin capacitance), and each leakage state.
+#
+# A sweep reaches the state before its edge by quick steps from power-up, which can leave
+# floating inner nodes far from where a long stay takes them. So an event from a state that
+# its inputs fix alone is swept a second time from that state settled: the run starts in it,
+# and the operating point that ngspice solves first is where an endless stay ends.
 proc char::plan {cell model slews loads} {
     set plan {}
     set events [dict get $model events]
@@ -90,13 +95,20 @@ proc char::plan {cell model slews loads} {
     set number 0
     foreach event $events {
         if {[dict size [dict get $event switched]]} {
-            lappend plan [dict create kind sweep id e$number event $event points $every]
+            set path [dict get $event path]
+            lappend plan [dict create kind sweep id e$number event $event history quick \
+                path $path points $every]
+            if {[llength $path] > 2 && [fixed_by_inputs $cell [dict get $event vector]]} {
+                lappend plan [dict create kind sweep id h$number event $event history settled \
+                    path [lrange $path end-1 end] points $every]
+            }
         }
         incr number
     }
     set number 0
     foreach event [quiet_events $cell $events] {
-        lappend plan [dict create kind quiet id q$number event $event points [list [capacitance_point $slews]]]
+        lappend plan [dict create kind quiet id q$number event $event path [dict get $event path] \
+            points [list [capacitance_point $slews]]]
         incr number
     }
     set number 0
@@ -106,6 +118,23 @@ proc char::plan {cell model slews loads} {
         incr number
     }
     return $plan
+}
+
+# Whether the statetable gives every stored level from these inputs alone, as it does with
+# no statetable. Only then is the operating point of the inputs a single state. Where the
+# rows for these inputs all name the stored levels, none fits unknown ones.
+proc char::fixed_by_inputs {cell vector} {
+    if {![stores $cell]} {
+        return 1
+    }
+    set unknown {}
+    foreach node [dict get $cell statetable internal] {
+        dict set unknown $node x
+    }
+    if {[catch {settle $cell $vector $unknown} state]} {
+        return 0
+    }
+    expr {"x" ni [dict values $state]}
 }
 
 # The timing of one point of a run, in ns: when its last vector starts, how long its edge
@@ -120,7 +149,7 @@ proc char::point_times {cell run slew load} {
         set tail $leakage_hold
         set expected [outputs_of $cell {*}[dict get $run state]]
     } else {
-        set path [dict get $run event path]
+        set path [dict get $run path]
         set ramp [ramp $slew]
         set tail $hold
         set expected [dict get $run event after_outputs]

@@ -13,39 +13,43 @@ namespace eval char {
 
 # assembly
 
-# The tables of one arc edge: the slowest side state at each point, and its slew and energy.
+# The tables of one arc edge, each the worst over every run of the edge at each point.
 proc char::arc_tables {deck figures arc level} {
     set output [dict get $arc output]
     set delays {}
     set slews {}
     set energies {}
     foreach event [dict get $arc edges $level] {
-        set id [sweep_id $deck $event]
-        set delay {}
-        set slew {}
-        set energy {}
-        foreach point [sweep_points $deck] {
-            set figure [dict get $figures $id $point]
-            lappend delay [dict get $figure delay $output]
-            lappend slew [dict get $figure slew $output]
-            lappend energy [dict get $figure energy]
+        foreach id [sweep_ids $deck $event] {
+            set delay {}
+            set slew {}
+            set energy {}
+            foreach point [sweep_points $deck] {
+                set figure [dict get $figures $id $point]
+                lappend delay [dict get $figure delay $output]
+                lappend slew [dict get $figure slew $output]
+                lappend energy [dict get $figure energy]
+            }
+            lappend delays $delay
+            lappend slews $slew
+            lappend energies $energy
         }
-        lappend delays $delay
-        lappend slews $slew
-        lappend energies $energy
     }
-    set chosen [slowest $delays]
-    dict create delay [pick $delays $chosen] slew [pick $slews $chosen] \
-        energy [pick $energies $chosen] sides [llength $delays] chosen $chosen
+    dict create delay [worst $delays] slew [worst $slews] energy [worst $energies] runs [llength $delays]
 }
 
-proc char::sweep_id {deck event} {
+# The sweeps of one event, the quick history first.
+proc char::sweep_ids {deck event} {
+    set ids {}
     foreach run [dict get $deck plan] {
         if {[dict get $run kind] eq "sweep" && [dict get $run event] eq $event} {
-            return [dict get $run id]
+            lappend ids [dict get $run id]
         }
     }
-    error "no sweep simulates [event_text $event]"
+    if {![llength $ids]} {
+        error "no sweep simulates [event_text $event]"
+    }
+    return $ids
 }
 
 proc char::sweep_points {deck} {

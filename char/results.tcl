@@ -37,7 +37,14 @@ proc char::read_output {text} {
 
 proc char::run_text {cell run} {
     switch -- [dict get $run kind] {
-        sweep - quiet {return [event_text [dict get $run event]]}
+        quiet {return [event_text [dict get $run event]]}
+        sweep {
+            set text [event_text [dict get $run event]]
+            if {[dict get $run history] eq "settled"} {
+                append text ", settled"
+            }
+            return $text
+        }
         leakage {
             set text [when_text $cell {*}[dict get $run state]]
             return "leakage at [expr {$text eq {} ? {power-up} : $text}]"

@@ -96,32 +96,23 @@ proc char::slew {lower upper} {
 
 # side states
 
-# Each side state gives a value for every index point. The table takes, point by point, the
-# side state whose delay is longest, and its slew and energy with it. Returns the chosen
-# side state's number at each point.
-proc char::slowest {delays} {
-    set count [llength [lindex $delays 0]]
-    set chosen {}
+# Each run of an arc edge, one for each side state and history, gives a value at every index
+# point. The table takes the largest at each point, so delay, slew and energy each hold their
+# worst case, whichever run it comes from.
+proc char::worst {runs} {
+    set count [llength [lindex $runs 0]]
+    set found {}
     for {set at 0} {$at < $count} {incr at} {
-        set best 0
-        for {set side 1} {$side < [llength $delays]} {incr side} {
-            if {[lindex $delays $side $at] > [lindex $delays $best $at]} {
-                set best $side
+        set most [lindex $runs 0 $at]
+        foreach values [lrange $runs 1 end] {
+            if {[llength $values] != $count} {
+                error "runs of one arc edge have [llength [lindex $runs 0]] and [llength $values] values"
             }
+            set most [expr {max($most, [lindex $values $at])}]
         }
-        lappend chosen $best
+        lappend found $most
     }
-    return $chosen
-}
-
-proc char::pick {values chosen} {
-    set picked {}
-    set at 0
-    foreach side $chosen {
-        lappend picked [lindex $values $side $at]
-        incr at
-    }
-    return $picked
+    return $found
 }
 
 # tables

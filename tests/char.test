@@ -233,18 +233,98 @@ test char-table-numbers "a value that rounds to zero has no sign, and a non-numb
 
 # side states
 
-test char-slowest-order "the slowest side state is kept at each point, in either order" -body {
-    list [char::slowest {{1.0 5.0 2.0} {2.0 3.0 2.5}}] [char::slowest {{2.0 3.0 2.5} {1.0 5.0 2.0}}]
-} -result {{1 0 1} {0 1 0}}
+test char-worst-order "each point takes the largest of the runs, in either order" -body {
+    list [char::worst {{1.0 5.0 2.0} {2.0 3.0 2.5}}] [char::worst {{2.0 3.0 2.5} {1.0 5.0 2.0}}]
+} -result {{2.0 5.0 2.5} {2.0 5.0 2.5}}
 
-test char-slowest-pick "slew and energy follow the side state whose delay is taken" -body {
-    set chosen [char::slowest {{1.0 5.0} {2.0 3.0}}]
-    char::pick {{10 50} {20 30}} $chosen
-} -result {20 50}
+test char-worst-length "runs of one edge with different counts of points fail" -body {
+    list [catch {char::worst {{1.0 2.0} {1.0}}} message] $message
+} -result {1 {runs of one arc edge have 2 and 1 values}}
 
-test char-slowest-equal "equal delays keep the first side state" -body {
-    char::slowest {{1.0 2.0} {1.0 2.0}}
-} -result {0 0}
+# Two side states of one edge, the second with a settled run: the quick run of the
+# first state is slowest, the settled run of the second falls slowest and takes most.
+proc worst_deck {} {
+    set first [dict create pin A edge 0 vector {A 1 B 1}]
+    set second [dict create pin A edge 0 vector {A 1 B 0}]
+    set deck [dict create slews {0.1 1.0} loads {0.001} plan [list \
+        [dict create kind sweep id e0 event $first history quick] \
+        [dict create kind sweep id e1 event $second history quick] \
+        [dict create kind sweep id h1 event $second history settled]]]
+    set figures {}
+    foreach id {e0 e1 h1} delays {{0.30 0.50} {0.28 0.45} {0.29 0.52}} slews {{0.05 0.20} {0.07 0.18} {0.09 0.17}} \
+        energies {{0.010 0.020} {0.012 0.019} {0.011 0.021}} {
+        foreach point {{0 0} {1 0}} delay $delays slew $slews energy $energies {
+            dict set figures $id $point [dict create delay [dict create Y $delay] slew [dict create Y $slew] energy $energy]
+        }
+    }
+    list $deck $figures $first $second
+}
+
+test char-worst-tables "delay, slew and energy each take their own worst run" -body {
+    lassign [worst_deck] deck figures first second
+    set tables [char::arc_tables $deck $figures [dict create output Y edges [dict create 0 [list $first $second]]] 0]
+    list [dict get $tables delay] [dict get $tables slew] [dict get $tables energy] [dict get $tables runs]
+} -result {{0.3 0.52} {0.09 0.2} {0.012 0.021} 3}
+
+test char-worst-tables-order "the tables are the same with the side states in the other order" -body {
+    lassign [worst_deck] deck figures first second
+    set arc [dict create output Y edges [dict create 0 [list $second $first]]]
+    set tables [char::arc_tables $deck $figures $arc 0]
+    list [dict get $tables delay] [dict get $tables slew] [dict get $tables energy]
+} -result {{0.3 0.52} {0.09 0.2} {0.012 0.021}}
+
+test char-sweep-ids "an event's sweeps are its quick run, then its settled one" -body {
+    lassign [worst_deck] deck figures first second
+    list [char::sweep_ids $deck $second] [catch {char::sweep_ids $deck {pin B edge 1 vector {}}}]
+} -result {{e1 h1} 1}
+
+# settled runs
+
+test char-fixed-inputs "a state is fixed by its inputs alone only where the statetable names it" -body {
+    set c2r [case_cell edra_c2r_1]
+    set mutex [case_cell edra_mutex_1]
+    list [char::fixed_by_inputs $c2r {A 1 B 1 RESET_B 0}] [char::fixed_by_inputs $c2r {A 1 B 1 RESET_B 1}] \
+        [char::fixed_by_inputs $c2r {A 1 B 0 RESET_B 1}] [char::fixed_by_inputs $mutex {R1 1 R2 0}] \
+        [char::fixed_by_inputs $mutex {R1 1 R2 1}] \
+        [char::fixed_by_inputs [char::read_cell [file join $root cells edra_inv_1 cell.tcl]] {A 1}]
+} -result {1 1 0 1 0 1}
+
+test char-plan-settled "edra_c2r_1 sweeps RESET_B from A = B = 1 settled as well, and no state the keeper holds" -body {
+    set cell [case_cell edra_c2r_1]
+    set plan [char::plan $cell [char::explore $cell] {0.01 1.5} {0.001 0.1}]
+    lmap run $plan {
+        if {[dict get $run kind] ne "sweep" || [dict get $run history] ne "settled"} {
+            continue
+        }
+        list [dict get $run id] [char::event_text [dict get $run event]] \
+            [lmap vector [dict get $run path] {join [dict values $vector] ""}]
+    }
+} -result {{h14 {RESET_B rise to Y rise from A=1 B=1 Y=0} {110 111}} {h23 {RESET_B fall to Y fall from A=1 B=1 Y=1} {111 110}}}
+
+test char-plan-settled-power-up "an edge from power-up has no settled run, since it starts settled" -body {
+    set cell [char::read_cell [file join $root cells edra_inv_1 cell.tcl]]
+    set plan [char::plan $cell [char::explore $cell] {0.01} {0.001}]
+    lmap run $plan {list [dict get $run id] [expr {[dict exists $run history] ? [dict get $run history] : ""}]}
+} -result {{e0 quick} {e1 quick} {h1 settled} {s0 {}} {s1 {}}}
+
+test char-deck-settled "a settled run starts at the state before its edge and moves one hold later" -body {
+    set saved $char::points
+    set char::points 2
+    set cell [case_cell edra_c2r_1]
+    set deck [char::deck $cell [char::explore $cell] [char::corner tt_025C_1v80] \
+        [file join $cases char_edra_c2r_1.spice] models.spice]
+    set char::points $saved
+    set text [dict get $deck text]
+    set at [string first "char: run h14" $text]
+    set lines [lrange [split [string range $text $at end] \n] 1 3]
+    set settled {}
+    foreach point [dict get $deck points] {
+        if {[dict get $point prefix] eq "h14_0_0"} {
+            set settled $point
+        }
+    }
+    list $lines [expr {abs([dict get $settled start] - [char::hold 0.0005]) < 1e-9}]
+} -result {{{alter @va[pwl] = [ 0 1.800000 ]} {alter @vb[pwl] = [ 0 1.800000 ]} {alter @vreset_b[pwl] = [ 0 0.000000 2.030000000e-09 0.000000 2.046666667e-09 1.800000 ]}} 1}
 
 # arcs and side states of the cells
 
@@ -412,7 +492,7 @@ test char-parse-fixture "every measure of the captured output is read" -body {
     set rise [dict get $figures e1 {1 1}]
     list [dict keys $figures] [expr {[dict get $fall delay Y] > 0}] [expr {[dict get $rise slew Y] > 0}] \
         [expr {[dict get $figures s1 {0 0} leakage] > [dict get $figures s0 {0 0} leakage]}]
-} -result {{e0 e1 s0 s1} 1 1 1}
+} -result {{e0 e1 h1 s0 s1} 1 1 1}
 
 test char-parse-value "a delay is the output's 50 % crossing less the input's" -body {
     set text [read_text [file join $fixtures char_edra_inv_1_tt.out]]
@@ -554,10 +634,10 @@ test char-run-mutex "the mutex stand-in characterises, with both grants moving i
     set figures [char::figures $cell $corner $deck [char::collect $cell $corner $deck $folder]]
     set arcs [char::arcs $cell [dict get $deck model events]]
     set released [lindex [dict get $arcs {G1 R1} edges 0] end]
-    set both [dict get $figures [char::sweep_id $deck $released] {0 0}]
+    set both [dict get $figures [lindex [char::sweep_ids $deck $released] 0] {0 0}]
     set tables [char::arc_tables $deck $figures [dict get $arcs {G1 R1}] 0]
     set sides [lmap event [dict get $arcs {G1 R1} edges 0] {
-        lmap point [char::sweep_points $deck] {dict get $figures [char::sweep_id $deck $event] $point delay G1}
+        lmap point [char::sweep_points $deck] {dict get $figures [lindex [char::sweep_ids $deck $event] 0] $point delay G1}
     }]
     set slowest [lmap a [lindex $sides 0] b [lindex $sides 1] {expr {max($a, $b)}}]
     set text [char::cell_text $cell $corner $deck $figures]
