@@ -147,6 +147,11 @@ proc reset_arcs::deck {header netlist voltage runs} {
         ".include \"$header\"" ".include \"$netlist\"" \
         ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"]
     set ports [ports $netlist]
+    foreach port {a b reset_b y vpwr vgnd} {
+        if {$port ni $ports} {
+            error "reset_arcs: $cell in $netlist has no port [string toupper $port]"
+        }
+    }
     foreach port $ports {
         switch -- $port {
             vpwr - vpb {lappend lines "v$port $port 0 $voltage"}
@@ -212,7 +217,7 @@ proc reset_arcs::results {output runs voltage} {
                 error "reset_arcs: $name: measure $measure is missing from the ngspice output"
             }
             set value [dict get $values $key]
-            if {[llength $value] != 1 || ![string is double -strict $value]} {
+            if {[llength $value] != 1 || ![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
                 error "reset_arcs: $name: measure $measure reads \"$value\""
             }
             dict set found $number $measure $value

@@ -26,7 +26,7 @@ module edra_ac2_1 (A, B, Y);
     assign Y = IQ;
 
     specify
-        (A => Y) = (0.424, 0.406);
+        (A => Y) = (0.424, 0.407);
         (B => Y) = (0.390, 0.390);
     endspecify
 endmodule

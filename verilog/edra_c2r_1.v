@@ -30,7 +30,7 @@ module edra_c2r_1 (A, B, RESET_B, Y);
     specify
         (A => Y) = (0.222, 0.272);
         (B => Y) = (0.208, 0.294);
-        (RESET_B => Y) = (0.229, 0.199);
+        (RESET_B => Y) = (0.234, 0.199);
     endspecify
 endmodule
 `endcelldefine
