@@ -305,11 +305,14 @@ corner is one ngspice process, so the models load once, and the processes run in
 The arcs come from each cell's function or statetable. For every input and edge the
 characteriser walks the states from power-up, one input moving at a time, and keeps each
 side state (the other inputs and the stored state) in which the edge moves an output. Every
-side state is simulated, reached by stepping the inputs 2 ns apart from power-up, and the
-tables hold the slowest. ``edra_c2_1``'s A falling is measured with B low from Y = 1,
-``edra_mutex_1``'s R1 falling is measured both with R2 low and with R2 waiting, and the
-mutex's tie stands as ``X X`` in its statetable and as x in its Verilog model. The Verilog
-models take their ``specify`` delays from the typical tables at 50 ps and 10 fF.
+side state is simulated, reached by stepping the inputs 2 ns apart from power-up. Where the
+inputs alone fix the state before the edge, the edge is simulated once more from that state
+settled, the operating point that ngspice solves first. Each table holds the worst of these
+runs at every point, so a delay and its slew may come from different side states.
+``edra_c2_1``'s A falling is measured with B low from Y = 1, ``edra_mutex_1``'s R1 falling is
+measured both with R2 low and with R2 waiting, and the mutex's tie stands as ``X X`` in its
+statetable and as x in its Verilog model. The Verilog models take their ``specify`` delays
+from the typical tables at 50 ps and 10 fF.
 
 We check three kinds of figure that ``signoff`` does not simulate again against a second
 calculation. ``tests/views.test`` has OpenSTA read the typical Liberty and compute every
@@ -380,6 +383,37 @@ corners and, where a row has them, over the 30 mismatch samples at each corner, 
      - at most 40 ps
      - 68.1 ps
      - ss_100C_1v60
+
+The rows ``reset_arcs_fall_delay``, ``reset_arcs_fall_slew``, ``reset_arcs_rise_delay`` and
+``reset_arcs_rise_slew`` are ours as well. ``benches/reset_arcs.tcl`` simulates
+``edra_c2r_1``'s RESET_B to Y again at five points of each corner, three of them between
+grid points, with the characteriser's drive and a 1 ps step. Y falls from each of the three
+states that hold it high, and rises from the operating point under reset with A = B = 1. Each
+figure is the table's distance from the slowest state at the worst point, counted in
+allowances of 5 % or 2 ps, whichever is larger, and each row allows at most 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst
+     - where
+   * - ``reset_arcs_fall_delay``
+     - 0.073
+     - tt_025C_1v80
+   * - ``reset_arcs_fall_slew``
+     - 0.056
+     - ff_n40C_1v95
+   * - ``reset_arcs_rise_delay``
+     - 0.037
+     - ss_100C_1v60
+   * - ``reset_arcs_rise_slew``
+     - 0.83
+     - ss_100C_1v60
+
+The figures come from ``signoff sim signoff/edra.toml reset_arcs`` at commit 54f7172. The
+rise slew is furthest off because the table holds the slower slew of the quick history,
+while the bench starts from the settled reset.
 
 A mismatch sample of ``benches/celem.sp`` serves only ``switch_ac2_1``, so it stops after
 ``edra_ac2_1``'s switching windows and prints that figure with the nearer of the two lows

@@ -34,7 +34,7 @@ We need Magic 8.3 with the sky130A technology under `$PDK_ROOT`, ngspice 45, Ope
 | `cells/CELL/` | `layout.tcl` (placement and wiring), `CELL.spice` (the schematic), `cell.tcl` (pins, function or statetable) |
 | `char/` | the characteriser, the Liberty and Verilog writers and the datasheet tables |
 | `lef/`, `lib/`, `verilog/` | generated views, committed and checked against each build by `signoff` |
-| `benches/` | the spec benches (`celem.sp`, `reset.sp`, `mutex.sp`), the sizing sweeps, the kit comparison and the benches' own tests |
+| `benches/` | the spec benches (`celem.sp`, `reset.sp`, `mutex.sp`), `reset_arcs.tcl`, which sets `edra_c2r_1`'s RESET_B tables against ngspice, the sizing sweeps, the kit comparison and the benches' own tests |
 | `audit/` | the audit: `edra.tcl` (the entry), `across.tcl` (abutment across two libraries), `access.tcl` and `pairs.tcl` (the second opinion and the second method), `libraries/` (library descriptions), `rules/`, `klayout/` and `openroad/` (the readers and the pair builder), `tables.tcl`, `checks/` and `report.tcl` |
 | `reports/` | `kit_comparison.md`, our cells beside the kit's, and `audit.md`, the audit's runs on the three libraries |
 | `signoff/` | `edra.toml`, the locked `edra.limits.toml` and `pending` |
