@@ -205,7 +205,7 @@ Timing
 
 OpenSTA reads the routed netlist with the SPEF that OpenRCX writes at the end of the flow.
 The same SPEF serves all three corners, since the platform has one set of extraction rules.
-The table comes from ``make block-sta`` at commit e2bb5a3.
+The table comes from the ``block-sta`` stage of ``make check`` at commit 54f7172.
 Every loop of the block passes through B, so ``block/sta.tcl`` takes ``hold_1/Y`` and
 ``hold_2/Y`` off their nets before the analysis. Disabling those arcs was not enough, because
 OpenSTA then broke the loops itself and one of its cuts fell on the mutex's grant. The
@@ -220,16 +220,16 @@ SDC bounds every port-to-port path by 2 ns.
      - slack (ns)
    * - tt_025C_1v80
      - ``req1`` falling to ``out_req2``
-     - 1.197
-     - 0.803
+     - 1.198
+     - 0.802
    * - ss_100C_1v60
      - ``req1`` falling to ``out_req2``
-     - 1.731
-     - 0.269
+     - 1.732
+     - 0.268
    * - ff_n40C_1v95
      - ``req1`` falling to ``out_req2``
-     - 0.988
-     - 1.012
+     - 0.989
+     - 1.011
 
 The slowest path is the handover. Client 1 drops its request, the mutex grants client 2, and
 its token passes both stages. It is a little over a third of the competing cycle at each

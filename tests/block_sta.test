@@ -111,21 +111,21 @@ proc arrival {run from to} {
 test block-sta-tt "the routed block meets the SDC at tt" -body {
     set run [sta_run tt_025C_1v80]
     list [lindex $run 0] [last_line $run]
-} -result {0 {sta: tt_025C_1v80 slowest req1 to out_req2 1.197 ns over 12 paths, 0 missing the SDC}}
+} -result {0 {sta: tt_025C_1v80 slowest req1 to out_req2 1.198 ns over 12 paths, 0 missing the SDC}}
 
 test block-sta-ss "the routed block meets the SDC at ss" -body {
     set run [sta_run ss_100C_1v60]
     list [lindex $run 0] [last_line $run]
-} -result {0 {sta: ss_100C_1v60 slowest req1 to out_req2 1.731 ns over 12 paths, 0 missing the SDC}}
+} -result {0 {sta: ss_100C_1v60 slowest req1 to out_req2 1.732 ns over 12 paths, 0 missing the SDC}}
 
 test block-sta-ff "the routed block meets the SDC at ff" -body {
     set run [sta_run ff_n40C_1v95]
     list [lindex $run 0] [last_line $run]
-} -result {0 {sta: ff_n40C_1v95 slowest req1 to out_req2 0.988 ns over 12 paths, 0 missing the SDC}}
+} -result {0 {sta: ff_n40C_1v95 slowest req1 to out_req2 0.989 ns over 12 paths, 0 missing the SDC}}
 
 test block-sta-pairs "each pair of ports has one line, with its falling path where that is later" -body {
     lrange [lindex [sta_run tt_025C_1v80] 1] 0 end-1
-} -result {{sta: tt_025C_1v80 req1 to out_req2 1.197 ns, slack 0.803 ns} {sta: tt_025C_1v80 req2 to out_req1 1.175 ns, slack 0.825 ns} {sta: tt_025C_1v80 req2 to out_req2 1.131 ns, slack 0.869 ns} {sta: tt_025C_1v80 req1 to out_req1 1.124 ns, slack 0.876 ns} {sta: tt_025C_1v80 req1 to ack2 0.955 ns, slack 1.045 ns} {sta: tt_025C_1v80 req2 to ack1 0.936 ns, slack 1.064 ns} {sta: tt_025C_1v80 req2 to ack2 0.852 ns, slack 1.148 ns} {sta: tt_025C_1v80 req1 to ack1 0.848 ns, slack 1.152 ns} {sta: tt_025C_1v80 out_ack2 to out_req2 0.362 ns, slack 1.638 ns} {sta: tt_025C_1v80 out_ack1 to out_req1 0.357 ns, slack 1.643 ns} {sta: tt_025C_1v80 reset_b to out_req2 0.321 ns, slack 1.679 ns} {sta: tt_025C_1v80 reset_b to out_req1 0.318 ns, slack 1.682 ns}}
+} -result {{sta: tt_025C_1v80 req1 to out_req2 1.198 ns, slack 0.802 ns} {sta: tt_025C_1v80 req2 to out_req1 1.176 ns, slack 0.824 ns} {sta: tt_025C_1v80 req2 to out_req2 1.132 ns, slack 0.868 ns} {sta: tt_025C_1v80 req1 to out_req1 1.125 ns, slack 0.875 ns} {sta: tt_025C_1v80 req1 to ack2 0.956 ns, slack 1.044 ns} {sta: tt_025C_1v80 req2 to ack1 0.937 ns, slack 1.063 ns} {sta: tt_025C_1v80 req2 to ack2 0.853 ns, slack 1.147 ns} {sta: tt_025C_1v80 req1 to ack1 0.849 ns, slack 1.151 ns} {sta: tt_025C_1v80 out_ack2 to out_req2 0.362 ns, slack 1.638 ns} {sta: tt_025C_1v80 out_ack1 to out_req1 0.357 ns, slack 1.643 ns} {sta: tt_025C_1v80 reset_b to out_req2 0.328 ns, slack 1.672 ns} {sta: tt_025C_1v80 reset_b to out_req1 0.326 ns, slack 1.674 ns}}
 
 # bounds either side of the slowest arrival
 
@@ -138,13 +138,13 @@ test block-sta-bound-below "a bound 5 ps under the slowest arrival misses on tha
     set bound [format %.3f [expr {[slowest_arrival] - 0.005}]]
     set run [sta_run tt_025C_1v80 "" [sdc_case below $bound]]
     list [lindex $run 0] [lindex $run 1 0] [last_line $run]
-} -result {1 {sta: tt_025C_1v80 req1 to out_req2 1.197 ns, slack -0.005 ns} {sta: tt_025C_1v80 slowest req1 to out_req2 1.197 ns over 12 paths, 1 missing the SDC}}
+} -result {1 {sta: tt_025C_1v80 req1 to out_req2 1.198 ns, slack -0.005 ns} {sta: tt_025C_1v80 slowest req1 to out_req2 1.198 ns over 12 paths, 1 missing the SDC}}
 
 test block-sta-bound-above "a bound 5 ps over the slowest arrival passes" -body {
     set bound [format %.3f [expr {[slowest_arrival] + 0.005}]]
     set run [sta_run tt_025C_1v80 "" [sdc_case above $bound]]
     list [lindex $run 0] [lindex $run 1 0] [last_line $run]
-} -result {0 {sta: tt_025C_1v80 req1 to out_req2 1.197 ns, slack 0.005 ns} {sta: tt_025C_1v80 slowest req1 to out_req2 1.197 ns over 12 paths, 0 missing the SDC}}
+} -result {0 {sta: tt_025C_1v80 req1 to out_req2 1.198 ns, slack 0.005 ns} {sta: tt_025C_1v80 slowest req1 to out_req2 1.198 ns over 12 paths, 0 missing the SDC}}
 
 # The falling path of req2 to out_req2 reaches 1.131 ns and the rising one 0.998 ns, so
 # a bound between them must be missed.
@@ -152,14 +152,14 @@ test block-sta-bound-falling "a pair's bound under its falling path alone is mis
     set run [sta_run tt_025C_1v80 "" [sdc_case falling 2.0 \
         {{set_max_delay 1.1 -from [get_ports req2] -to [get_ports out_req2]}}]]
     list [lindex $run 0] [lsearch -inline [lindex $run 1] {* req2 to out_req2 *}] [last_line $run]
-} -result {1 {sta: tt_025C_1v80 req2 to out_req2 1.131 ns, slack -0.031 ns} {sta: tt_025C_1v80 slowest req1 to out_req2 1.197 ns over 12 paths, 1 missing the SDC}}
+} -result {1 {sta: tt_025C_1v80 req2 to out_req2 1.132 ns, slack -0.032 ns} {sta: tt_025C_1v80 slowest req1 to out_req2 1.198 ns over 12 paths, 1 missing the SDC}}
 
 test block-sta-bound-two "two pairs under bounds of their own are both missed" -body {
     set run [sta_run tt_025C_1v80 "" [sdc_case two 2.0 {
         {set_max_delay 1.0 -from [get_ports req1] -to [get_ports out_req2]}
         {set_max_delay 0.9 -from [get_ports req2] -to [get_ports out_req2]}}]]
     list [lindex $run 0] [lsearch -all -inline [lindex $run 1] {*slack -*}] [last_line $run]
-} -result {1 {{sta: tt_025C_1v80 req1 to out_req2 1.197 ns, slack -0.197 ns} {sta: tt_025C_1v80 req2 to out_req2 1.131 ns, slack -0.231 ns}} {sta: tt_025C_1v80 slowest req1 to out_req2 1.197 ns over 12 paths, 2 missing the SDC}}
+} -result {1 {{sta: tt_025C_1v80 req1 to out_req2 1.198 ns, slack -0.198 ns} {sta: tt_025C_1v80 req2 to out_req2 1.132 ns, slack -0.232 ns}} {sta: tt_025C_1v80 slowest req1 to out_req2 1.198 ns over 12 paths, 2 missing the SDC}}
 
 # the slowest path whichever comes first
 
@@ -188,19 +188,19 @@ proc scaled_spef {} {
 
 test block-sta-order-first "req1 to out_req2 is the slowest when it comes first" -body {
     order_case plain "" req2
-} -result {0 {least slack req1 to out_req2} {slowest req1 to out_req2 1.197}}
+} -result {0 {least slack req1 to out_req2} {slowest req1 to out_req2 1.198}}
 
 test block-sta-order-later "req1 to out_req2 is the slowest when it comes later" -body {
     order_case plain "" req1
-} -result {0 {least slack req2 to out_req1} {slowest req1 to out_req2 1.197}}
+} -result {0 {least slack req2 to out_req1} {slowest req1 to out_req2 1.198}}
 
 test block-sta-order-swapped-first "req2 to out_req1, made slower, is the slowest when it comes first" -body {
     order_case scaled [scaled_spef] req1
-} -result {0 {least slack req2 to out_req1} {slowest req2 to out_req1 1.221}}
+} -result {0 {least slack req2 to out_req1} {slowest req2 to out_req1 1.223}}
 
 test block-sta-order-swapped-later "req2 to out_req1, made slower, is the slowest when it comes later" -body {
     order_case scaled [scaled_spef] req2
-} -result {0 {least slack req1 to out_req2} {slowest req2 to out_req1 1.221}}
+} -result {0 {least slack req1 to out_req2} {slowest req2 to out_req1 1.223}}
 
 # cannot run
 
@@ -424,7 +424,7 @@ test block-sta-second-same-path "the full report's path is the script's slowest"
     set path [slowest_path]
     list [dict get $path start] [dict get $path end] [format %.3f [dict get $path arrival]] \
         [arrival [sta_run tt_025C_1v80] req1 out_req2]
-} -result {req1 out_req2 1.197 1.197}
+} -result {req1 out_req2 1.198 1.198}
 
 test block-sta-second-arcs "the path passes four cell arcs, the mutex's on the rising grant" -body {
     arcs [slowest_path]
