@@ -132,12 +132,12 @@ proc reset_arcs::run_name {run} {
 proc reset_arcs::ports {netlist} {
     variable cell
     set handle [open $netlist r]
-    set text [read $handle]
+    set text [regsub -all {\n\+} [read $handle] " "]
     close $handle
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "reset_arcs: $netlist has no .subckt $cell"
     }
-    string tolower [string trim $ports]
+    string tolower [join [regexp -all -inline {\S+} $ports]]
 }
 
 proc reset_arcs::deck {header netlist voltage runs} {

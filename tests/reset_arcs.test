@@ -343,6 +343,15 @@ test reset-arcs-ports-netlist "the cell's ports come in the netlist's order" -bo
     reset_arcs::ports $netlist
 } -result {a b reset_b vgnd vnb vpb vpwr y}
 
+test reset-arcs-ports-continued "ports continued on a + line are read whole" -body {
+    set path [makeFile [join {
+        ".subckt edra_c2r_1 A B RESET_B VGND"
+        "+ VNB VPB VPWR Y"
+        ".ends"
+    } \n] continued.spice]
+    reset_arcs::ports $path
+} -result {a b reset_b vgnd vnb vpb vpwr y}
+
 test reset-arcs-ports-no-subckt "a netlist without .subckt edra_c2r_1 fails" -body {
     set path [makeFile [join {
         "* edra_c2_1 and a longer name that starts like the cell"
