@@ -78,16 +78,18 @@ proc reset_arcs::seconds {value} {
     format %.6e $value
 }
 
+# a straight ramp whose 20 % to 80 % time is the slew, as the characteriser drives
 proc reset_arcs::ramp {slew} {
     expr {$slew * 1e-9 / 0.6}
 }
 
+# PWL pairs of time (s) and level (V)
 proc reset_arcs::pwl {points} {
-    return "\[ [join [lmap value $points {seconds $value}]] \]"
+    return "\[ [join [lmap value $points {format %.6e $value}]] \]"
 }
 
-# The runs of one corner, each a dict of its name, its source waveforms, its load and when
-# the RESET_B edge starts.
+# The runs of one corner, each a dict of its edge, side state, point, source waveforms and
+# the time its RESET_B edge starts.
 proc reset_arcs::runs {voltage} {
     variable points
     variable sides
