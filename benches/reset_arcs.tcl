@@ -1,5 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char liberty_reader.tcl]
+foreach part {liberty_reader deck results} {
+    source [file join $root char $part.tcl]
+}
 
 namespace eval reset_arcs {
     variable cell edra_c2r_1
@@ -133,13 +135,10 @@ proc reset_arcs::run_name {run} {
 # The subcircuit's ports in order, from the netlist ngspice reads.
 proc reset_arcs::ports {netlist} {
     variable cell
-    set handle [open $netlist r]
-    set text [regsub -all {\n\+} [read $handle] " "]
-    close $handle
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "reset_arcs: $netlist has no .subckt $cell"
+    if {[catch {string tolower [char::netlist_ports $netlist $cell]} ports]} {
+        error "reset_arcs: $ports"
     }
-    string tolower [join [regexp -all -inline {\S+} $ports]]
+    return $ports
 }
 
 proc reset_arcs::deck {header netlist voltage runs} {
@@ -197,18 +196,14 @@ proc reset_arcs::deck {header netlist voltage runs} {
 # Each run's level of Y before its edge, delay and slew (s). A failed or missing measure,
 # an error line or a Y that was not at the rail before the edge stops the bench.
 proc reset_arcs::results {output runs voltage} {
-    set values {}
-    foreach line [split [string map {\r \n} $output] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small} $line]} {
-            error "reset_arcs: ngspice says \"[string trim $line]\""
-        }
-        if {[regexp {failed!} $line] || [regexp {^\s*Error: measure} $line]} {
-            error "reset_arcs: ngspice says \"[string trim $line]\""
-        }
-        if {[regexp {^\s*(r[0-9]+_[a-z]+)\s*=\s*(\S+)} $line -> name value]} {
-            dict lappend values $name $value
-        }
+    set read [char::read_output $output]
+    foreach item [dict get $read errors] {
+        error "reset_arcs: ngspice says \"[lindex $item 1]\""
     }
+    dict for {name line} [dict get $read failed] {
+        error "reset_arcs: ngspice says \"[string trim $line]\""
+    }
+    set values [dict get $read values]
     set found {}
     set number 0
     foreach run $runs {

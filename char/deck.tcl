@@ -39,14 +39,15 @@ proc char::has_devices {netlist} {
     regexp -line -nocase {^\s*[xm]\S*\s} $text
 }
 
+# The ports of a subcircuit as a list, continuation lines joined.
 proc char::netlist_ports {netlist name} {
     set handle [open $netlist r]
-    set text [read $handle]
+    set text [regsub -all {\n\+} [read $handle] " "]
     close $handle
     if {![regexp -line -nocase "^\\.subckt\\s+$name\\s+(.*)$" $text -> ports]} {
         error "$netlist has no .subckt $name"
     }
-    return $ports
+    regexp -all -inline {\S+} $ports
 }
 
 # The PWL points of one input along a run of vectors. Vector k is applied at k holds with a
