@@ -166,13 +166,14 @@ inverter from Y holds it.
      - output inverter
      - 0.42 / 0.15, 1.00 / 0.35
 
-The keeper is ratioed, and its hardest fight is the two series pfets against the keeper's
-nfet at ff, 1.95 V and -40 C, as the review's finding 5 said. Devices that share a contact
-must have one width here, because the wider diffusion would come too close to the narrower
-device's gate, so the keepers are weakened by length. The keeper nfet takes all the spare
-length of the nfet row, and the keeper and output pfets share what the pfet row has left.
-The longer output pfet also lowers the inverter's switching point, which helps the series
-pfets.
+The keeper is ratioed, and its hardest fight among the sign-off corners is the two series
+pfets against the keeper's nfet at ff, 1.95 V and -40 C, as the review's finding 5 said.
+Cold and at 1.60 V the fight is harder still, and at sf the cell fails to clear (see
+Characterisation). Devices that share a contact must have one width here, because the wider
+diffusion would come too close to the narrower device's gate, so the keepers are weakened by
+length. The keeper nfet takes all the spare length of the nfet row, and the keeper and
+output pfets share what the pfet row has left. The longer output pfet also lowers the
+inverter's switching point, which helps the series pfets.
 
 The sweep ``benches/ac2_sizing.sp`` (``ngspice -b benches/ac2_sizing.sp``, schematic, the
 kit's mismatch sections with seed 1, 30 samples a corner) opens the loop with the keeper fully
@@ -273,11 +274,14 @@ Characterisation
 
 ``make lib`` extracts every cell with ``signoff extract`` and runs
 ``char/characterise.tcl``, which writes ``build/lib/edra_CORNER.lib`` at tt_025C_1v80,
-ss_100C_1v60 and ff_n40C_1v95 with the kit's ``libs.tech/combined`` models. Each cell and
-corner is one ngspice process, so the models load once, and the processes run in a pool of
-``nproc`` workers (``CHAR_WORKERS`` sets it), each in its own folder and on one thread.
-``char/verilog.tcl`` then writes ``build/verilog/CELL.v`` from the typical Liberty, and
-``make views`` copies both into ``lib/`` and ``verilog/`` for committing.
+ss_100C_1v60 and ff_n40C_1v95 with the kit's ``libs.tech/combined`` models. The library is
+signed off at these three corners alone. At -40 C and 1.60 V, which none of them covers,
+``edra_ac2_1`` clears far more slowly than at ss_100C_1v60 and fails to clear at the sf
+corner, so the cells are not for use there. Each cell and corner is one ngspice process, so
+the models load once, and the processes run in a pool of ``nproc`` workers (``CHAR_WORKERS``
+sets it), each in its own folder and on one thread. ``char/verilog.tcl`` then writes
+``build/verilog/CELL.v`` from the typical Liberty, and ``make views`` copies both into
+``lib/`` and ``verilog/`` for committing.
 
 .. list-table::
    :header-rows: 1
