@@ -76,8 +76,8 @@ Findings of the plan's review
        from power-up and keeps every side state in which an edge moves an output, and
        ``tests/char.test`` holds the arcs of ``edra_c2_1`` on both edges, of ``edra_ac2_1``'s
        input B and of the mutex with both requests active, with the worst run kept at each
-       point in both orders. The audit's electrical check, which is to use the same rule, is not built
-       yet (pending row ``audit:electrical``).
+       point in both orders. The audit's electrical check, which is to use the same rule, is
+       not built yet (pending row ``audit:electrical``).
    * - 5
      - Mismatch rows run only at the typical corner
      - high
